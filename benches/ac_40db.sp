@@ -1,0 +1,30 @@
+ac_40db closed-loop response, 40 dB range
+.include circuits/fescue_channel.spice
+.include benches/fixture.inc
+
+* supply, reference and electrodes
+Vdd vdd 0 {vdd}
+Xref vdd vref reference
+Vbody body 0 {vdd/2}
+Vp skinp body dc 0.3 ac 0.5
+Vn skinn body dc 0 ac 0.5 180
+Xep skinp inp electrode
+Xen skinn inn electrode
+
+* range and settle pins
+Xrange range level value=0
+Xsettle settle level value=0
+
+* channel and ADC load
+Xdut vdd 0 inp inn vref range settle out fescue_channel
+Cadc out 0 2p
+
+.control
+ac dec 20 1u 10meg
+let gain = db(v(out)/(v(skinp)-v(skinn)))
+meas ac gain_100hz_db find gain at=100
+let drop = gain - gain_100hz_db + 3
+meas ac f_low_hz when drop=0 cross=last from=1u to=100
+meas ac f_high_hz when drop=0 cross=1 from=100 to=10meg
+.endc
+.end

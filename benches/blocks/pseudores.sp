@@ -1,0 +1,56 @@
+Pseudo-resistor block testbench
+
+Vdd vdd 0 {vdd}
+
+* Hold A and B for resistance, switch and leakage
+Vb b 0 0.85
+Va a 0 0.85 ac 1
+Vsettle settle 0 0
+Xdut vdd 0 a b settle fescue_pseudores
+
+* Release a second switch into 24 pF
+Vb2 b2 0 0.85
+Vsettle2 settle2 0 pwl(0 {vdd} 10u {vdd} 10.002u 0)
+Ca2 a2 0 24p
+Xinj vdd 0 a2 b2 settle2 fescue_pseudores
+
+.control
+echo "progress: operating point with the switch off"
+op
+let vsup = v(vdd)
+set supply = $&vsup
+let leak_fa = -i(va)*1e15
+let leak_b_fa = -i(vb)*1e15
+
+* Stop on a failed operating point
+* The block draws attoamperes at A and B, and a failed solve leaves picoamperes.
+if abs(leak_fa) > 100 or abs(leak_b_fa) > 100
+  echo "Error: operating point failed, A current $&leak_fa fA"
+end
+echo "i_leak_a_fa = $&leak_fa"
+
+echo "progress: small-signal resistance at zero bias"
+ac lin 1 1m 1m
+let r_pseudo_tohm = 1/real(-i(va))/1e12
+echo "r_pseudo_tohm = $&r_pseudo_tohm"
+
+echo "progress: settle switch on"
+alter vsettle dc = $supply
+ac lin 1 1m 1m
+let r_settle_mohm = 1/real(-i(va))/1e6
+echo "r_settle_mohm = $&r_settle_mohm"
+alter vsettle dc = 0
+
+echo "progress: charge injection when SETTLE falls"
+tran 5n 30u
+let start_mv = (v(a2)[0] - 0.85)*1e3
+if abs(start_mv) > 1
+  echo "Error: settle switch did not hold A at B, offset $&start_mv mV"
+end
+let step_mv = (v(a2)[length(v(a2))-1] - 0.85)*1e3
+let inject_step_uv = step_mv*1e3
+let q_inject_fc = step_mv*1e-3*24e-12*1e15
+echo "inject_step_uv = $&inject_step_uv"
+echo "q_inject_fc = $&q_inject_fc"
+.endc
+.end

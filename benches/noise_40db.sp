@@ -1,0 +1,28 @@
+noise_40db input-referred noise, 40 dB range
+.include circuits/fescue_channel.spice
+.include benches/fixture.inc
+
+* supply, reference and electrodes; fixture resistors are noiseless
+Vdd vdd 0 {vdd}
+Xref vdd vref reference
+Vbody body 0 {vdd/2}
+Vp skinp body dc 0.3 ac 1
+Vn skinn body dc 0
+Xep skinp inp electrode
+Xen skinn inn electrode
+
+* range and settle pins
+Xrange range level value=0
+Xsettle settle level value=0
+
+* channel and ADC load
+Xdut vdd 0 inp inn vref range settle out fescue_channel
+Cadc out 0 2p
+
+.control
+noise v(out) Vp dec 50 1 1k
+setplot noise2
+let vn = inoise_total*1e6
+echo "vn_in_uvrms = $&vn"
+.endc
+.end

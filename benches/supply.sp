@@ -1,0 +1,28 @@
+supply idle current of the channel
+.include circuits/fescue_channel.spice
+.include benches/fixture.inc
+
+* supply, reference and electrodes
+Vdd vdd 0 {vdd}
+Xref vdd vref reference
+Vbody body 0 {vdd/2}
+Vp skinp body dc 0.3 sin(0.3 0.5m 100)
+Vn skinn body dc 0 sin(0 0.5m 100 0 0 180)
+Xep skinp inp electrode
+Xen skinn inn electrode
+
+* range and settle pins
+Xrange range level value=0
+Xsettle settle level value=0
+
+* channel and ADC load
+Xdut vdd 0 inp inn vref range settle out fescue_channel
+Cadc out 0 2p
+
+.control
+tran 10u 3m
+meas tran idd_mean avg i(Vdd) from=1m to=3m
+let idd = -idd_mean*1e6
+echo "idd_ua = $&idd"
+.endc
+.end

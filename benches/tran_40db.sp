@@ -1,0 +1,35 @@
+tran_40db transient gain at 100 Hz, 40 dB range
+.include circuits/fescue_channel.spice
+.include benches/fixture.inc
+
+* supply, reference and electrodes: 1 mV differential at 100 Hz on 10 mV of 50 Hz common mode
+Vdd vdd 0 {vdd}
+Xref vdd vref reference
+Vbody body 0 dc {vdd/2} sin({vdd/2} 10m 50)
+Vp skinp body dc 0.3 sin(0.3 0.5m 100)
+Vn skinn body dc 0 sin(0 0.5m 100 0 0 180)
+Xep skinp inp electrode
+Xen skinn inn electrode
+
+* range and settle pins
+Xrange range level value=0
+Xsettle settle level value=0
+
+* channel and ADC load
+Xdut vdd 0 inp inn vref range settle out fescue_channel
+Cadc out 0 2p
+
+.control
+* keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, after 20 ms of settling
+tran 5u 60m 20m
+linearize v(out) v(skinp) v(skinn)
+let w = 2*pi*100
+let vin = v(skinp) - v(skinn)
+let out_sin = mean(v(out)*sin(w*time))
+let out_cos = mean(v(out)*cos(w*time))
+let in_sin = mean(vin*sin(w*time))
+let in_cos = mean(vin*cos(w*time))
+let gain = 10*log10((out_sin^2 + out_cos^2)/(in_sin^2 + in_cos^2))
+echo "gain_db = $&gain"
+.endc
+.end

@@ -1,0 +1,22 @@
+* Three-stage amplifier core
+.subckt fescue_amp VDD VSS INP INN OUT IBIAS
+
+* bias branches
+XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2 $ input diode for 1 uA, 1 um fingers like every NMOS source
+XMB1 PB IBIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 0.5 uA into the PMOS master
+XMB2 PB PB VDD VDD sg13_lv_pmos w=2.5u l=10u ng=1 $ PMOS master, 2.5 um fingers like the folded sources
+XMB3 PCAS IBIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 0.5 uA into the cascode bias
+XMB4 PCAS PCAS VDD VDD sg13_lv_pmos w=0.3u l=10u $ low W/L puts PCAS 0.2 V below the source gates
+
+* stages
+XS1 VDD VSS INP INN N1 IBIAS PB PCAS fescue_stage1
+XS23 VDD VSS N1 OUT IBIAS fescue_stage23
+
+* compensation
+XCC N1 OUT cap_cmim w=80u l=80u $ Cc near 9.6 pF, GBW gm1/Cc near 2.5 MHz
+
+* wire loads
+XCW1 N1 VSS cparasitic c=40f $ estimate, Cc bottom plate route and two gates
+XCWO OUT VSS cparasitic c=60f $ estimate, output route to the pin and the feedback unit
+
+.ends fescue_amp
