@@ -13,15 +13,17 @@ Xen skinn inn electrode
 
 * range and settle pins
 Xrange range level value=0
-Xsettle settle level value=0
+* SETTLE is held high for the first 1 ms, as after power-up
+Vsettle settle_src 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
+Rsettle settle_src settle 1k
 
 * channel and ADC load
 Xdut vdd 0 inp inn vref range settle out fescue_channel
 Cadc out 0 2p
 
 .control
-tran 10u 3m
-meas tran idd_mean avg i(Vdd) from=1m to=3m
+tran 10u 3.5m
+meas tran idd_mean avg i(Vdd) from=1.5m to=3.5m
 let idd = -idd_mean*1e6
 echo "idd_ua = $&idd"
 .endc

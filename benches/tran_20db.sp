@@ -13,7 +13,9 @@ Xen skinn inn electrode
 
 * range and settle pins
 Xrange range level value={vdd}
-Xsettle settle level value=0
+* SETTLE is held high for the first 1 ms, as after power-up
+Vsettle settle_src 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
+Rsettle settle_src settle 1k
 
 * channel and ADC load
 Xdut vdd 0 inp inn vref range settle out fescue_channel

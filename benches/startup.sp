@@ -1,0 +1,97 @@
+startup bias start-up and output settling of the channel
+.include circuits/fescue_channel.spice
+.include benches/fixture.inc
+
+* electrodes of one channel copy on supply net S
+.subckt front S INP INN VREF
+Xref S VREF reference
+Bbody BODY 0 V=v(S)/2
+Vp SKINP BODY dc 0.3
+Xep SKINP INP electrode
+Xen BODY INN electrode
+.ends front
+
+* steady copy, source of the conducting operating point
+Vsteady vsteady 0 {vdd}
+Xfs vsteady inp_s inn_s vref_s front
+Xrange_s range_s level value=0
+Xsettle_s settle_s level value={vdd}
+Xs vsteady 0 inp_s inn_s vref_s range_s settle_s out_s fescue_channel
+Cs out_s 0 2p
+
+* fast ramp, SETTLE high for 1 ms after the ramp
+Vfast vfast 0 pwl(0 0 10u {vdd})
+Xff vfast inp_f inn_f vref_f front
+Xrange_f range_f level value=0
+Vsettle_f settle_src_f 0 pwl(0 0 10u {vdd} 1.01m {vdd} 1.011m 0)
+Rsettle_f settle_src_f settle_f 1k
+Xf vfast 0 inp_f inn_f vref_f range_f settle_f out_f fescue_channel
+Cf out_f 0 2p
+
+* slow ramp of 1 ms
+Vslow vslow 0 pwl(0 0 1m {vdd})
+Xfl vslow inp_l inn_l vref_l front
+Xrange_l range_l level value=0
+Vsettle_l settle_src_l 0 pwl(0 0 1m {vdd} 2m {vdd} 2.001m 0)
+Rsettle_l settle_src_l settle_l 1k
+Xl vslow 0 inp_l inn_l vref_l range_l settle_l out_l fescue_channel
+Cl out_l 0 2p
+
+.control
+* conducting operating point of this corner
+op
+let ibias_op = @n.xs.xa.xmb0.nsg13_lv_nmos[ids]
+let out_op = v(out_s)
+echo "conducting operating point: IBIAS $&ibias_op A, OUT $&out_op V"
+if ibias_op < 0.2e-6
+  echo "Error: the steady copy has no bias current"
+  quit 1
+end
+let threshold = 0.9*ibias_op
+let supply90 = 0.9*v(vsteady)
+set threshold = "$&threshold"
+set supply90 = "$&supply90"
+set out_op = "$&out_op"
+
+* power-up transients
+save v(vfast) v(vslow) v(out_f) @n.xf.xa.xmb0.nsg13_lv_nmos[ids] @n.xl.xa.xmb0.nsg13_lv_nmos[ids]
+tran 1u 3m 0 2u
+
+* bias start-up from 90 % supply, worst of both ramps
+meas tran fast_t90 when v(vfast)=$supply90 rise=1
+meas tran fast_up when @n.xf.xa.xmb0.nsg13_lv_nmos[ids]=$threshold rise=last
+meas tran fast_end find @n.xf.xa.xmb0.nsg13_lv_nmos[ids] at=3m
+meas tran slow_t90 when v(vslow)=$supply90 rise=1
+meas tran slow_up when @n.xl.xa.xmb0.nsg13_lv_nmos[ids]=$threshold rise=last
+meas tran slow_end find @n.xl.xa.xmb0.nsg13_lv_nmos[ids] at=3m
+if fast_end < $threshold
+  echo "Error: IBIAS below 90 % of its operating point after the fast ramp"
+  quit 1
+end
+if slow_end < $threshold
+  echo "Error: IBIAS below 90 % of its operating point after the slow ramp"
+  quit 1
+end
+let t_fast = fast_up - fast_t90
+let t_slow = slow_up - slow_t90
+let t_start_us = 1e6*max(t_fast, t_slow)
+if t_start_us < 0
+  let t_start_us = 0
+end
+echo "t_start_us = $&t_start_us"
+
+* output settling after SETTLE falls, against the operating point
+let error = abs(v(out_f) - $out_op)
+meas tran error_end find error at=3m
+if error_end > 0.01
+  echo "Error: OUT is not within 10 mV of its operating point at the end of the run"
+  quit 1
+end
+meas tran out_in when error=0.01 fall=last
+let t_settle_us = 1e6*(out_in - 1.011e-3)
+if t_settle_us < 0
+  let t_settle_us = 0
+end
+echo "t_settle_us = $&t_settle_us"
+.endc
+.end
