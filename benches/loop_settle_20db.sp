@@ -27,6 +27,10 @@ Cadc out 0 2p
 Vprobe out amp_out dc 0 ac 1
 Iprobe 0 amp_out dc 0 ac 0
 
+* The virtual grounds settle through teraohm pseudo-resistors on femtoampere currents,
+* below the model's current resolution at ss_cold, so accept the operating point to 10 mV.
+.option vntol=1e-2
+
 .control
 ac dec 40 10 100meg
 let va = v(amp_out)

@@ -19,6 +19,10 @@ Xsettle settle level value=0
 Xdut vdd 0 inp inn vref range settle out fescue_channel
 Cadc out 0 2p
 
+* The virtual grounds settle through teraohm pseudo-resistors on femtoampere currents,
+* below the model's current resolution at ss_cold, so accept the operating point to 10 mV.
+.option vntol=1e-2
+
 .control
 noise v(out) Vp dec 50 1 1k
 setplot noise2

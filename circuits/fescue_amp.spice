@@ -13,7 +13,7 @@ XS1 VDD VSS INP INN N1 IBIAS PB PCAS fescue_stage1
 XS23 VDD VSS N1 OUT IBIAS fescue_stage23
 
 * compensation
-XCC N1 OUT cap_cmim w=80u l=80u $ Cc near 9.6 pF, GBW gm1/Cc near 2.5 MHz
+XCC N1 OUT cap_cmim w=80u l=80u $ Cc near 9.6 pF, GBW gm1/Cc near 3 MHz with gm1 near 175 uS
 
 * wire loads
 XCW1 N1 VSS cparasitic c=40f $ estimate, Cc bottom plate route and two gates

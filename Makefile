@@ -1,0 +1,40 @@
+# fescue-front
+
+PYTHON ?= python3
+CONFIG := signoff/fescue.toml
+
+.PHONY: all sim test pytest signoff pending sizing pair-leakage caparray clean
+
+all: test
+
+# Run the main job: the 40 dB transient at typical, printing its gain
+sim:
+	signoff sim $(CONFIG) tran_40db --corner tt
+
+# Run the project's tests, then the whole sign-off, then print what is still open
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Write the gm/ID tables to build/sizing and redraw doc/plots/gmid.png
+sizing:
+	$(PYTHON) sizing/gmid.py
+
+# Record the input-pair gate current and gate shot noise at tt and at ff with 70 C
+pair-leakage:
+	$(PYTHON) sizing/pair_leakage.py
+
+# Type out the capacitor array netlist again
+caparray:
+	$(PYTHON) circuits/gen_caparray.py
+
+clean:
+	rm -rf build
