@@ -1,0 +1,167 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit work, from the specification and the plan
+alone, by working concrete cases through it. The findings F1 to F10 below are the result, each
+with the fix that the plan took. A second reading of the plan added R1 and R2. The rows S1 to
+S5 were found later, when the first transistor-level channel was simulated, and they changed
+the circuit or the plan. No limit of the specification was eased for any of them.
+
+The figures named as covering a row come from ``signoff run signoff/fescue.toml`` on the
+schematic netlists (no block is drawn yet), unless another run is named.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - An sg13_lv NMOS input pair on the virtual grounds leaks picoamperes of gate current
+       with full shot noise, which alone exceeds the noise limit and lifts the lower corner
+       at ff_hot.
+     - Blocks noise_40db and f_low_40db
+     - Input pair in sg13_hv NMOS (w=2000u l=1u), deep in weak inversion; the virtual grounds
+       are lifted by Vsh so that the thick-oxide Vgs fits.
+     - noise_40db and f_low_40db at ff_hot; the pair-leakage record below
+   * - F2
+     - Thin-oxide range switches on XP or XN tunnel picoamperes at ff_hot.
+     - Blocks f_low_40db and noise_40db
+     - No switch touches XP or XN. Nine units hang from XN to SN, and SN is switched.
+     - ``tests/test_xpxn.py`` on the channel netlist, with the known-bad cases
+       ``xpxn_thin_gate`` and ``xpxn_lv_diffusion``
+   * - F3
+     - Parked range units tied XN to the wrong DC node.
+     - Blocks gain and phase-margin rows at ss_cold
+     - Removed with F2: XN has DC paths to VCMN only, XP to VCMP only.
+     - ``tests/test_xpxn.py``; phase_margin_20db_mismatch (pending at ss_cold, see S5)
+   * - F4
+     - A plain resistive source puts the electrode resistance inside the 20 dB loop.
+     - Blocks phase_margin_20db for a resistive source
+     - Benches use the ECG electrode network. The 100 kOhm case belongs to the crossings.
+     - phase_margin_20db; the crossing run is pending
+   * - F5
+     - An open-loop bench that forces OUT to the virtual-ground level measures a point the
+       channel never uses.
+     - Blocks open_loop_gain at ss_cold
+     - The DC loop of ``open_loop`` runs through a fescue_cmshift instance.
+     - open_loop_gain at every corner (107.4 dB at ss_cold)
+   * - F6
+     - A sweep from 10 mHz finds no lower corner at tt and ss_cold.
+     - Blocks f_low_40db
+     - ``ac_40db`` sweeps from 1 uHz and searches outward from 100 Hz.
+     - f_low_40db (1.0 mHz at ss_cold)
+   * - F7
+     - VCMN at the shifter's compliance limit at ss_cold rectifies the output swing.
+     - Degrades margin
+     - Wide follower deep in weak inversion: Vsh is 0.31 V at ss_cold, 0.24 V at tt and
+       0.15 V at ff_hot (block_cmshift bench).
+     - function_40db and function_20db at ss_cold; the crossing run is pending
+   * - F8
+     - N1 below the first stage's output headroom at ff_hot collapses its gain.
+     - Degrades margin
+     - Stage-2 and feedforward NMOS at 10 uA/um; the cascode at N1 is gone (S1).
+     - n1_level (0.45 V at ff_hot)
+   * - F9
+     - Nothing settles the virtual grounds after power-up or an electrode step.
+     - Degrades use
+     - SETTLE closes an sg13_hv PMOS switch across each pseudo-resistor.
+     - out_settling in the ``startup`` bench; the 300 mV step of the crossing run is pending
+   * - F10
+     - The common-mode input range at ss_cold was only 0.16 V peak.
+     - Degrades margin
+     - Lower pair Vgs (F7); the tail sits at 0.23 V at ss_cold.
+     - tail_level; the 0.2 V common-mode crossing is pending
+   * - R1
+     - With SETTLE high and one feedback unit, the DC path (about 0.7 MOhm from the shifter
+       follower into 24 pF at XN) adds a pole near 10 kHz and a zero above 1 MHz, and the
+       40 dB loop has no phase margin. When SETTLE falls, a point of the oscillation is
+       frozen on XN.
+     - Blocks settling with SETTLE
+     - SETTLE also selects the ten-unit feedback, so the settle path's zero with 2 pF lies
+       near 30 kHz, below the 20 dB crossover. The settle switch is sized for about 2 MOhm.
+     - phase_margin_settle_40db and phase_margin_settle_20db (80 degrees at every corner)
+   * - R2
+     - The start-up row timed IBIAS against its own final value, so a bias that never left
+       its zero-current state passed; the output settling figure had the same flaw.
+     - Hides a dead bias
+     - ``startup`` times IBIAS to 90 % of the conducting operating point of a steady copy of
+       the channel, fails when it is not reached, adds a 1 ms supply ramp, and judges OUT
+       against its operating point.
+     - bias_startup and out_settling
+
+Findings from the first simulations
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the planned cascode mirror at N1, about a third of every current common to both
+       folded branches (tail, PMOS bias) reached N1. The amplifier alone read 4.4 uVrms.
+     - Blocks noise_40db
+     - Plain mirror load with L=10u, folded sources with L=10u. The amplifier alone reads
+       2.6 uVrms, and the open-loop gain is still 107 dB or more.
+     - noise_40db, open_loop_gain
+   * - S2
+     - The kit's cap_cmim model puts 55 mOhm in series with its top plate. With the top plate
+       on XP, 110 internal nodes add roundoff currents of fA, and no operating point exists.
+     - Blocks every .ac and .noise row
+     - The bottom plate (MINUS, on Metal5) of every unit faces the virtual ground. Its
+       substrate capacitance, about 0.7 fF a unit, is in the XP and XN wire loads.
+     - every .ac and .noise row
+   * - S3
+     - A pseudo-resistor whose wells or gates sit on its outer terminals caps its restoring
+       current at the off current of a device at Vgs = 0, so fA of leakage holds XP near 0 V.
+     - Blocks every row
+     - MOS-bipolar elements with gate and drain on the outer node and source and well on the
+       inner node, two in series per side. No well is tied to XP or XN.
+     - gain and noise rows; ``tests/test_xpxn.py``
+   * - S4
+     - Mirrors from unequal finger widths drifted apart at ss_cold: the tail sank 12.3 uA
+       against 6.2 uA from each folded source, and the folded branches turned off.
+     - Blocks every row at ss_cold
+     - Every NMOS mirror is built from 1 um fingers at L=4u, every folded PMOS source from
+       2.5 um fingers at L=10u.
+     - open_loop_gain and function rows at ss_cold
+   * - S5
+     - At ss_cold the pseudo-resistors exceed 600 TOhm, and their femtoampere currents fall
+       below the PSP current resolution (about 1e-17 A). With SETTLE low, ngspice finds no
+       operating point in some cases.
+     - Blocks gain_20db and phase_margin_20db_mismatch at ss_cold
+     - Open. The transient benches start from SETTLE high, as the channel does after
+       power-up, and meet their rows at ss_cold.
+     - pending: gain_20db and phase_margin_20db_mismatch at ss_cold
+
+Input-pair leakage record
+-------------------------
+
+``make pair-leakage`` simulates one input device of each type, biased as in the channel, and
+prints its DC gate current, its gate current noise and the noise that current gives from 1 Hz
+to 1 kHz into 24 pF. The table below is the output of that run on the kit's PSP models.
+
+============  ========  =======  ==========  ===============  =================  ==================  ===================  =======================
+Device        Corner    Vgs (V)  Ig (A)      Ig/area (A/um2)  i_n 1 Hz (A/rtHz)  i_n 10 Hz (A/rtHz)  sqrt(2qIg) (A/rtHz)  v_n 1 Hz-1 kHz (uV rms)
+============  ========  =======  ==========  ===============  =================  ==================  ===================  =======================
+sg13_lv_nmos  tt, 27 C  0.305    6.930e-11   1.73e-13         4.721e-15          4.721e-15           4.712e-15            31.3
+sg13_hv_nmos  tt, 27 C  0.570    -3.469e-18  -1.73e-21        3.166e-20          3.166e-19           1.054e-18            0.00664
+sg13_lv_nmos  ff, 70 C  0.260    2.859e-10   7.15e-13         9.603e-15          9.603e-15           9.571e-15            63.7
+sg13_hv_nmos  ff, 70 C  0.489    -3.469e-18  -1.73e-21        3.447e-20          3.447e-19           1.054e-18            0.00723
+============  ========  =======  ==========  ===============  =================  ==================  ===================  =======================
+
+The sg13_lv device (w=40u l=10u, 400 um2) leaks 1.7e-13 A/um2 at this bias, more than the
+1.5e-14 A/um2 that the plan assumed, with full shot noise. The sg13_hv gate current is at the
+simulator's numerical floor, and its noise rises with frequency, so it is capacitive coupling
+and not tunnelling.

@@ -1,0 +1,34 @@
+# Design failures
+
+Each entry is a failure met while the channel was brought up, with its cause and its fix.
+Figures are from the schematic netlists.
+
+## Amplifier
+
+**Bias noise at the input.** The first folded cascode, with a wide-swing cascode mirror at N1, read 4.4 uVrms from 1 Hz to 1 kHz for the amplifier alone. The .noise contributions showed the PMOS bias master and the tail above the input pair. With cascodes on both sides the output resistances at N1 match, so about a third of any current common to both folded branches reaches N1. The mirror lost its cascode and the folded sources and mirror went to L=10u, which brought the amplifier to 2.6 uVrms.
+
+**High-Q output pole pair.** With Ra near 21 kOhm and Ca near 0.6 pF the open-loop response peaked near 5 MHz, leaving 9 dB of gain margin in the 20 dB loop. A sweep of Ra and Ca put them at about 160 kOhm and 1.35 pF, which gives 17 dB at every corner with 86 degrees of phase margin.
+
+**Folded branches off at ss_cold.** At ss_cold the bias gives 0.78 uA, and the tail (6 um fingers) mirrored the 2 um input diode by 15.8 instead of 12, while the folded sources (9 um fingers) mirrored their 2.5 um master by 17. Each folded source then carried no more than the pair, the cascodes turned off and OUT railed. Every NMOS mirror now uses 1 um fingers and every folded PMOS source 2.5 um fingers.
+
+## Virtual grounds and operating point
+
+**Default gmin.** With ngspice's default gmin of 1e-12 S across every junction, the teraohm pseudo-resistors were shunted and the operating point failed. The configuration sets gmin to 1e-15 S.
+
+**Roundoff at the capacitor plates.** The kit's cap_cmim puts 55 mOhm in series with its top plate. With 110 top plates on XP, the internal node of each unit carried a roundoff current of about 1e-16 A, 13 fA in all, which the pseudo-resistor could only balance with XP near 0.2 V. The bottom plate of every unit now faces the virtual ground.
+
+**Pseudo-resistor that cannot restore.** A stack with its wells on B, or with its gates on the outer terminals, only conducts the off current of a device at Vgs = 0 in one direction. The operating point then held XP near 0.01 V. Each element now has gate and drain on its outer node and source and well on its inner node, so one element of each pair conducts as a MOS diode and the other through its drain-well junction.
+
+**Convergence with reltol of 1e-4.** The PSP models resolve currents to about 1e-17 A. Through 138 TOhm at tt this is about 1 mV at XP, above the voltage tolerance that reltol=1e-4 sets, so Newton never converged and ngspice fell back to a transient operating point with wrong virtual-ground levels. The configuration keeps the default reltol and sets vntol to 1 mV, and the .ac, .noise and loop benches accept 10 mV.
+
+**No operating point at ss_cold with SETTLE low.** At ss_cold the pseudo-resistors reach 690 TOhm, and the same resolution leaves 5 mV of jitter at XP and XN. ac_20db and 4 of 20 mismatch samples of loop_20db find no operating point there. This is open and listed in signoff/pending. The transient benches start with SETTLE high, as after power-up, and meet their rows at ss_cold.
+
+## Benches
+
+**Supply in a control block.** The first start-up bench used {vdd} inside .control, where ngspice does not substitute it. It reads the steady supply's node voltage instead.
+
+**Start-up not exercised.** In the bias block bench the loop started on device leakage during both supply ramps, so the ramps alone did not show that the start-up device works. A case with a 20 nA sink on the NMOS gate node holds the loop off without the start-up device at tt and ss_cold, and starts with it.
+
+**Replica current off by narrow-width effect.** The PBIAS replica (0.5 um wide) read 63 nA at tt against 5 um mirror fingers. The bias mirror uses 0.5 um fingers, and the replica reads 50 nA.
+
+**Stalled gm/ID sweep.** The first sweep used abstol=1e-16 and vntol=1e-10, fell back to gmin and source stepping and wrote truncated tables. The sweep sets only reltol=1e-7.
