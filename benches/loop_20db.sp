@@ -28,10 +28,19 @@ Vprobe out amp_out dc 0 ac 1
 Iprobe 0 amp_out dc 0 ac 0
 
 * The virtual grounds settle through teraohm pseudo-resistors on femtoampere currents,
-* below the model's current resolution at ss_cold, so accept the operating point to 10 mV.
-.option vntol=1e-2
+* below the model's current resolution at ss_cold, so accept the operating point to 10 mV
+* and let pivots as small as their conductance stand.
+.option vntol=1e-2 pivtol=1e-22
 
 .control
+* refuse an operating point that left OUT away from VREF, such as a transient fallback
+op
+let rest = abs(v(out) - v(vref))
+if rest > 0.05
+  echo "Error: OUT rests $&rest V away from VREF at the operating point"
+  quit 1
+end
+
 ac dec 40 10 100meg
 let va = v(amp_out)
 let vb = v(out)

@@ -20,10 +20,19 @@ Xdut vdd 0 inp inn vref range settle out fescue_channel
 Cadc out 0 2p
 
 * The virtual grounds settle through teraohm pseudo-resistors on femtoampere currents,
-* below the model's current resolution at ss_cold, so accept the operating point to 10 mV.
-.option vntol=1e-2
+* below the model's current resolution at ss_cold, so accept the operating point to 10 mV
+* and let pivots as small as their conductance stand.
+.option vntol=1e-2 pivtol=1e-22
 
 .control
+* refuse an operating point that left OUT away from VREF, such as a transient fallback
+op
+let rest = abs(v(out) - v(vref))
+if rest > 0.05
+  echo "Error: OUT rests $&rest V away from VREF at the operating point"
+  quit 1
+end
+
 noise v(out) Vp dec 50 1 1k
 setplot noise2
 let vn = inoise_total*1e6
