@@ -27,10 +27,12 @@ Cadc out 0 2p
 Vprobe out amp_out dc 0 ac 1
 Iprobe 0 amp_out dc 0 ac 0
 
-* The virtual grounds settle through teraohm pseudo-resistors on femtoampere currents,
-* below the model's current resolution at ss_cold, so accept the operating point to 10 mV
-* and let pivots as small as their conductance stand.
-.option vntol=1e-2 pivtol=1e-22
+* DC path of the virtual grounds for the operating point. The pseudo-resistors carry
+* femtoampere currents below the model's current resolution at ss_cold, so a large inductor
+* across each one holds their zero-current point. From 10 Hz up it is open (over 60 GOhm),
+* far above the virtual grounds' own impedance, and it is noiseless.
+Ldcp vcmp xp 1e9
+Ldcn vcmn xn 1e9
 
 .control
 * refuse an operating point that left OUT away from VREF, such as a transient fallback

@@ -40,7 +40,7 @@ Findings on the plan
      - Parked range units tied XN to the wrong DC node.
      - Blocks gain and phase-margin rows at ss_cold
      - Removed with F2: XN has DC paths to VCMN only, XP to VCMP only.
-     - ``tests/test_xpxn.py``; gain rows and phase_margin_20db_mismatch (pending at ss_cold, see S5)
+     - ``tests/test_xpxn.py``; gain rows and phase_margin_20db_mismatch at ss_cold
    * - F4
      - A plain resistive source puts the electrode resistance inside the 20 dB loop.
      - Blocks phase_margin_20db for a resistive source
@@ -140,12 +140,13 @@ Findings from the first simulations
      - At ss_cold the pseudo-resistors exceed 600 TOhm, and their femtoampere currents fall
        below the PSP current resolution (about 1e-17 A). With SETTLE low, ngspice finds no
        operating point in some cases.
-     - Blocks phase_margin_20db_mismatch at ss_cold
-     - Partly fixed. The .ac, .noise and loop benches accept the operating point to 10 mV,
-       let pivots as small as 1e-22 stand, and refuse an operating point with OUT more than
-       50 mV from VREF. The transient benches start from SETTLE high, as the channel does
-       after power-up. Four of 20 mismatch samples at ss_cold still find no operating point.
-     - pending: phase_margin_20db_mismatch at ss_cold
+     - Blocked gain_20db and phase_margin_20db_mismatch at ss_cold
+     - The .ac and .noise benches accept the operating point to 10 mV and let pivots as small
+       as 1e-22 stand. The loop bench holds the zero-current point with a 1e9 H inductor
+       across each pseudo-resistor, open from 10 Hz up. Every small-signal bench refuses an
+       operating point with OUT more than 50 mV from VREF. The transient benches start from
+       SETTLE high, as the channel does after power-up.
+     - gain_20db, phase_margin_20db_mismatch and every .ac and .noise row at ss_cold
 
 Input-pair leakage record
 -------------------------
