@@ -3,15 +3,17 @@
 fescue-front is one biopotential recording channel for a wearable ECG or neural-monitor chip, on IHP SG13G2 at 1.2 V. It is a capacitively coupled amplifier with a gain of 40 dB or 20 dB, chosen by the static pin RANGE. Each electrode input is coupled by a 20 pF cap_cmim array into a virtual ground of a three-stage amplifier, whose feedback units set the gain as a ratio of unit counts. The amplifier is compensated by passive damping: a series Ra-Ca network loads the second-stage output, a reverse Miller capacitor Cc runs from the first-stage output to OUT, and a feedforward NMOS with gmf above gm2 removes the right-half-plane zero. sg13_hv pseudo-resistors hold the DC level of the virtual grounds, and the pin SETTLE shorts them for about 1 ms after power-up or an electrode fault.
 
 ```
- INP ──┤100 units├──┬── XP ────────────────(+)┌─────────────────────────┐
-                    ├─┤10 units├─ VREF       │ fescue_amp              │
-                    └─[pseudo-R ‖ settle]─ VCMP  stage1 → stage23       ├── OUT ──┬── 2 pF ADC
- INN ──┤100 units├──┬── XN ────────────────(−)│  Cc N1→OUT, Ra-Ca at N2 │         │
-                    ├─┤1 unit├─ OUT          │  gmf N1→OUT             │         │
-                    ├─┤9 units├─ SN ─[RANGE or SETTLE]─ OUT, else VREF  └──────┘  │
-                    └─[pseudo-R ‖ settle]─ VCMN                                    │
- fescue_cmshift: VCMP = VREF + Vsh, VCMN = OUT + Vsh ◄──────────────────────────────┘
- fescue_bias: constant-gm beta multiplier with start-up → IBIAS (1 uA), PBIAS
+ INP ── 100 units ──┬── XP ──────────────────(+)┌────────────────┐
+                    ├── 10 units ── VREF         │   fescue_amp   │
+                    └── pseudo-R ‖ settle ── VCMP│ stage1, stage23├──┬── OUT ── 2 pF ADC
+                                                 │ Cc N1 to OUT   │  │
+ INN ── 100 units ──┬── XN ──────────────────(−)│ Ra-Ca on N2    │  │
+                    ├── 1 unit ── OUT            │ gmf N1 to OUT  │  │
+                    ├── 9 units ── SN            └────────────────┘  │
+                    │     SN to OUT with RANGE or SETTLE high, else VREF
+                    └── pseudo-R ‖ settle ── VCMN                     │
+ fescue_cmshift: VCMP = VREF + Vsh, VCMN = OUT + Vsh ◄────────────────┘
+ fescue_bias: constant-gm beta multiplier with start-up, IBIAS (1 uA) and PBIAS
 ```
 
 ## Pins
@@ -33,9 +35,33 @@ The specification names a large sg13_lv NMOS input pair. The input pair is sg13_
 
 ## Results
 
-The table is the specification table that signoff writes, from the run named under it. Every figure comes from the schematic netlists, with the kit's cparasitic wire estimates; no block is drawn or extracted yet.
+The table is the specification table that signoff wrote in the whole run `signoff run signoff/fescue.toml` on commit 986b4e3 (2026-12-25), at tt, ss_cold and ff_hot with 20 mismatch samples a corner for the phase-margin row. Every figure comes from the schematic netlists with the kit's cparasitic wire estimates, since no block is drawn or extracted yet. The last five rows are the project's own. The CMRR and model rows wait for the model bench.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.912 | dB | ff_hot | 39.912 | 39.925 | met on the schematic |
+| Gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.988 | dB | ss_cold | 19.988 | 19.993 | met on the schematic |
+| Lower -3 dB corner, 40 dB range | at most 1 | 0.27168 | Hz | ff_hot | 0.0010495 | 0.27168 | met on the schematic |
+| Upper -3 dB corner, 40 dB range | at least 5000 | 16569 | Hz | ss_cold | 16569 | 28125 | met on the schematic |
+| Open-loop DC gain | at least 85 | 107.44 | dB | ss_cold | 107.44 | 108.63 | met on the schematic |
+| Phase margin, 20 dB range, 2 pF load | at least 50 | 86.521 | deg | ss_cold | 86.521 | 87.406 | met on the schematic |
+| Phase margin, 20 dB range, 2 pF load, every mismatch sample | at least 50 | 86.058 | deg | ss_cold sample 18 | 86.058 | 87.521 | met on the schematic |
+| Input-referred noise, 1 Hz to 1 kHz, 40 dB range | at most 5 | 4.5064 | uVrms | ff_hot | 4.0813 | 4.5064 | met on the schematic |
+| Input-referred noise, 1 Hz to 1 kHz, 40 dB range (stretch) | at most 3 | 4.5064 | uVrms | ff_hot | 4.0813 | 4.5064 | missed on the schematic (stretch) |
+| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples | at least 50 |  | dB |  |  |  | not measured |
+| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples (stretch) | at least 60 |  | dB |  |  |  | not measured (stretch) |
+| Supply current | at most 50 | 34.833 | uA | tt | 34.833 | 34.833 | met on the schematic |
+| Transient gain at 100 Hz, 40 dB range, typical | at least 39.7, at most 40.3 | 39.894 | dB | tt | 39.894 | 39.894 | met on the schematic |
+| Transient gain at 100 Hz, 20 dB range, typical | at least 19.8, at most 20.2 | 19.988 | dB | tt | 19.988 | 19.988 | met on the schematic |
+| Transient gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.858 | dB | ff_hot | 39.858 | 39.9 | met on the schematic |
+| Transient gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.985 | dB | ff_hot | 19.985 | 19.988 | met on the schematic |
+| Bias start-up time after the supply ramp | at most 100 | 0.95915 | us | ss_cold | 0 | 0.95915 | met on the schematic |
+| Model noise against transistor .noise, 1 Hz to 1 kHz, 40 dB range | at most 1 |  | dB |  |  |  | not measured |
+| Phase margin with SETTLE high, 40 dB range selected, 2 pF load | at least 50 | 80.049 | deg | ff_hot | 80.049 | 80.434 | met on the schematic |
+| Phase margin with SETTLE high, 20 dB range selected, 2 pF load | at least 50 | 80.049 | deg | ff_hot | 80.049 | 80.434 | met on the schematic |
+| First-stage output N1, one Vgs of the stage-2 and feedforward NMOS | at least 0.3 | 0.44753 | V | ff_hot | 0.44753 | 0.5529 | met on the schematic |
+| Input-pair tail node, headroom of the tail source | at least 0.1 | 0.22977 | V | ss_cold | 0.22977 | 0.3314 | met on the schematic |
+| OUT within 10 mV of its operating point after a 1 ms SETTLE pulse, from SETTLE falling | at most 5000 | 0 | us | tt | 0 | 0 | met on the schematic |
 
 ## Use
 
