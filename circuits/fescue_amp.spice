@@ -6,7 +6,7 @@ XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2 $ input diode for 1 uA, 1 u
 XMB1 PB IBIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 0.5 uA into the PMOS master
 XMB2 PB PB VDD VDD sg13_lv_pmos w=2.5u l=10u ng=1 $ PMOS master, 2.5 um fingers like the folded sources
 XMB3 PCAS IBIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 0.5 uA into the cascode bias
-XMB4 PCAS PCAS VDD VDD sg13_lv_pmos w=0.3u l=10u $ low W/L puts PCAS 0.2 V below the source gates
+XMB4 PCAS PCAS VDD VDD sg13_lv_pmos w=0.3u l=10u $ low W/L sets PCAS near 0.3 V, so the folded sources keep 0.32 V or more
 
 * stages
 XS1 VDD VSS INP INN N1 IBIAS PB PCAS fescue_stage1

@@ -2,7 +2,7 @@
 .subckt fescue_stage23 VDD VSS N1 OUT NB
 
 * second stage, non-inverting
-XM11 D11 N1 VSS VSS sg13_lv_nmos w=0.15u l=1u $ 1.5 uA at 10 uA/um keeps N1 at 0.4 V or more at ff_hot
+XM11 D11 N1 VSS VSS sg13_lv_nmos w=0.15u l=1u $ 1.5 uA at 10 uA/um keeps N1 at 0.45 V at ff_hot
 XM12 D11 D11 VDD VDD sg13_lv_pmos w=3u l=4u $ mirror input, long L for output resistance at N2
 XM13 N2 D11 VDD VDD sg13_lv_pmos w=3u l=4u $ mirror output, 1:1
 XM14 N2 NB VSS VSS sg13_lv_nmos w=3u l=4u ng=3 $ 1.5 uA load, three 1 um fingers
@@ -12,7 +12,7 @@ XRA N2 NA VSS rppd w=0.5u l=300u $ Ra near 160 kOhm, from a sweep for the larges
 XCA NA VSS cap_cmim w=30u l=30u $ Ca near 1.35 pF, open below the Miller loop crossover
 
 * third stage, inverting
-XM15 OUT N2 VDD VDD sg13_lv_pmos w=16u l=1u ng=2 $ 8 uA, gm3 near 110 uS for the 2 pF load
+XM15 OUT N2 VDD VDD sg13_lv_pmos w=16u l=1u ng=2 $ 8 uA, gm3 near 120 uS for the 2 pF load
 XM16 OUT NB VSS VSS sg13_lv_nmos w=8u l=4u ng=8 $ 4 uA sink, eight 1 um fingers
 
 * feedforward
