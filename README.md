@@ -31,7 +31,7 @@ While SETTLE is high the channel always runs with ten feedback units, whatever R
 
 ## Input pair
 
-The specification names a large sg13_lv NMOS input pair. The input pair is sg13_hv NMOS instead (w=2000u l=1u each), because the kit's PSP model gives sg13_lv NMOS a gate tunnelling current with full shot noise: a 400 um2 sg13_lv device leaks 69 pA at tt and 286 pA at ff with 70 C, which alone gives 31 to 64 uVrms from 1 Hz to 1 kHz on the 24 pF virtual grounds and pulls the pseudo-resistors far below their teraohm value. The thick-oxide device has no modelled gate current. Its larger Vgs does not fit under a mid-rail input at 1.08 V, so fescue_cmshift lifts both virtual grounds by Vsh (0.15 to 0.31 V) while OUT rests at VREF. The record is `make pair-leakage`, and its table is in the design review.
+The specification names a large sg13_lv NMOS input pair. The input pair is sg13_hv NMOS instead (w=2000u l=1u each), because the kit's PSP model gives sg13_lv NMOS a gate tunnelling current with full shot noise: a 400 um2 sg13_lv device leaks 69 pA at tt and 286 pA at ff with 70 C, which alone gives 31 to 64 uVrms from 1 Hz to 1 kHz on the 24 pF virtual grounds and pulls the pseudo-resistors far below their teraohm value. The thick-oxide device has no modelled gate current. Its larger Vgs does not fit under a mid-rail input at 1.08 V, so fescue_cmshift lifts both virtual grounds by Vsh (0.15 V at ff_hot to 0.31 V at ss_cold in the block_cmshift bench) while OUT rests at VREF. The leakage figures are from `make pair-leakage`, and its table is in the design review.
 
 ## Results
 

@@ -1,7 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the channel was brought up, with its cause and its fix.
-Figures are from the schematic netlists.
+Each entry is a failure met while the channel was brought up, with its cause and its fix. Figures are from the schematic netlists, in development runs of the named benches or of scratch decks around one block (an open-loop and .noise deck of fescue_amp with an ideal DC loop), which are not kept.
 
 ## Amplifier
 
