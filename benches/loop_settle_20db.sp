@@ -27,11 +27,6 @@ Cadc out 0 2p
 Vprobe out amp_out dc 0 ac 1
 Iprobe 0 amp_out dc 0 ac 0
 
-* The virtual grounds settle through teraohm pseudo-resistors on femtoampere currents,
-* below the model's current resolution at ss_cold, so accept the operating point to 10 mV
-* and let pivots as small as their conductance stand.
-.option vntol=1e-2 pivtol=1e-22
-
 .control
 * refuse an operating point that left OUT away from VREF, such as a transient fallback
 op

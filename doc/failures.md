@@ -18,9 +18,9 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **Pseudo-resistor that cannot restore.** A stack with its wells on B, or with its gates on the outer terminals, only conducts the off current of a device at Vgs = 0 in one direction. The operating point then held XP near 0.01 V. Each element now has gate and drain on its outer node and source and well on its inner node, so one element of each pair conducts as a MOS diode and the other through its drain-well junction.
 
-**Convergence with reltol of 1e-4.** The PSP models resolve currents to about 1e-17 A. Through 138 TOhm at tt this is about 1 mV at XP, above the voltage tolerance that reltol=1e-4 sets, so Newton never converged and ngspice fell back to a transient operating point with wrong virtual-ground levels. The configuration keeps the default reltol and sets vntol to 1 mV, and the .ac, .noise and loop benches accept 10 mV.
+**Convergence with reltol of 1e-4.** The PSP models resolve currents to about 1e-17 A. Through 138 TOhm at tt this is about 1 mV at XP, above the voltage tolerance that reltol=1e-4 sets, so Newton never converged and ngspice fell back to a transient operating point with wrong virtual-ground levels. The configuration keeps the default reltol and sets vntol to 1 mV, and the .ac and .noise benches accept 10 mV.
 
-**No operating point at ss_cold with SETTLE low.** At ss_cold the pseudo-resistors reach 690 TOhm, and the same resolution leaves 5 mV of jitter at XP and XN. ac_20db read -125 dB there, from a transient fallback with OUT at the rail. The XN row of the matrix is about 1e-15 S, below ngspice's default pivot threshold of 1e-13, so the .ac, .noise and loop benches set pivtol to 1e-22, which brought ac_20db to 19.99 dB at ss_cold. Those benches also refuse an operating point with OUT more than 50 mV from VREF, because one run with a smaller relative pivot threshold converged without a fallback to a wrong state. Four of 20 mismatch samples of loop_20db at ss_cold still found no operating point, and with the planted Cc fault the nominal ss_cold run failed the same way, so the fault check read an error instead of a catch. The loop bench now holds the zero-current point of each virtual ground with a 1e9 H inductor across its pseudo-resistor, which is open at the loop's crossover, and all 60 samples converge. The transient benches start with SETTLE high, as after power-up, and meet their rows at ss_cold.
+**No operating point at ss_cold with SETTLE low.** At ss_cold the pseudo-resistors reach 690 TOhm, and the same resolution leaves 5 mV of jitter at XP and XN. ac_20db read -125 dB there, from a transient fallback with OUT at the rail. The XN row of the matrix is about 1e-15 S, below ngspice's default pivot threshold of 1e-13, so the .ac and .noise benches set pivtol to 1e-22, which brought ac_20db to 19.99 dB at ss_cold. Those benches also refuse an operating point with OUT more than 50 mV from VREF, because one run with a smaller relative pivot threshold converged without a fallback to a wrong state. Four of 20 mismatch samples of loop_20db at ss_cold still found no operating point, and with the planted Cc fault the nominal ss_cold run failed the same way, so the fault check read an error instead of a catch. The loop bench now holds the zero-current point of each virtual ground with a 1e9 H inductor across its pseudo-resistor, which is open at the loop's crossover, and all 60 samples converge. The transient benches start with SETTLE high, as after power-up, and meet their rows at ss_cold.
 
 ## Benches
 
