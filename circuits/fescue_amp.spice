@@ -4,7 +4,9 @@
 * bias branches
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2 $ input diode for 1 uA, 1 um fingers like every NMOS source
 XMB1 PB IBIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 0.5 uA into the PMOS master
-XMB2 PB PB VDD VDD sg13_lv_pmos w=2.5u l=10u ng=1 $ PMOS master, 2.5 um fingers like the folded sources
+XMB2A PB PB SBA VDD sg13_lv_pmos w=7.5u l=10u ng=1 $ PMOS master, a stack of three like the folded sources
+XMB2B SBA PB SBB VDD sg13_lv_pmos w=7.5u l=10u ng=1 $ middle of the master stack
+XMB2C SBB PB VDD VDD sg13_lv_pmos w=7.5u l=10u ng=1 $ top of the master stack
 XMB3 PCAS IBIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 $ 0.5 uA into the cascode bias
 XMB4 PCAS PCAS VDD VDD sg13_lv_pmos w=0.3u l=10u $ low W/L sets PCAS near 0.3 V, so the folded sources keep 0.32 V or more
 
@@ -13,7 +15,8 @@ XS1 VDD VSS INP INN N1 IBIAS PB PCAS fescue_stage1
 XS23 VDD VSS N1 OUT IBIAS fescue_stage23
 
 * compensation
-XCC N1 OUT cap_cmim w=80u l=80u $ Cc near 9.6 pF, GBW gm1/Cc near 3 MHz with gm1 near 175 uS
+XCCA N1 OUT cap_cmim w=56.6u l=56.6u $ Cc near 9.6 pF in two squares, GBW gm1/Cc near 3 MHz
+XCCB N1 OUT cap_cmim w=56.6u l=56.6u $ one MIM device may not exceed 5625 um2
 
 * wire loads
 XCW1 N1 VSS cparasitic c=40f $ estimate, Cc bottom plate route and two gates

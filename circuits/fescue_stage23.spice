@@ -2,7 +2,9 @@
 .subckt fescue_stage23 VDD VSS N1 OUT NB
 
 * second stage, non-inverting
-XM11 D11 N1 VSS VSS sg13_lv_nmos w=0.15u l=1u $ 1.5 uA at 10 uA/um keeps N1 at 0.45 V at ff_hot
+* N1 sits one Vgs of XM11 and XM17 above ground. At 0.42 V, about 75 mV above the mirror's
+* C1, the common-mode current of the folded branches nulls at N1 at every corner (cm_50hz).
+XM11 D11 N1 VSS VSS sg13_lv_nmos w=2u l=10u $ 1.5 uA, W sets N1 near 0.42 V
 XM12 D11 D11 VDD VDD sg13_lv_pmos w=3u l=4u $ mirror input, long L for output resistance at N2
 XM13 N2 D11 VDD VDD sg13_lv_pmos w=3u l=4u $ mirror output, 1:1
 XM14 N2 NB VSS VSS sg13_lv_nmos w=3u l=4u ng=3 $ 1.5 uA load, three 1 um fingers
@@ -16,7 +18,7 @@ XM15 OUT N2 VDD VDD sg13_lv_pmos w=16u l=1u ng=2 $ 8 uA, gm3 near 120 uS for the
 XM16 OUT NB VSS VSS sg13_lv_nmos w=8u l=4u ng=8 $ 4 uA sink, eight 1 um fingers
 
 * feedforward
-XM17 OUT N1 VSS VSS sg13_lv_nmos w=0.4u l=1u $ gmf, 4 uA at the density of XM11, so gmf is 2.7 gm2
+XM17 OUT N1 VSS VSS sg13_lv_nmos w=5.4u l=10u $ gmf, 4 uA at the density of XM11, so gmf is 2.7 gm2
 
 * wire load
 XCW2 N2 VSS cparasitic c=15f $ estimate, short route from XM13 to XM15 and Ra
