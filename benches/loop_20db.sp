@@ -29,10 +29,14 @@ Iprobe 0 amp_out dc 0 ac 0
 
 * DC path of the virtual grounds for the operating point. The pseudo-resistors carry
 * femtoampere currents below the model's current resolution at ss_cold, so a large inductor
-* across each one holds their zero-current point. From 10 Hz up it is open (over 60 GOhm),
-* far above the virtual grounds' own impedance, and it is noiseless.
-Ldcp vcmp xp 1e9
-Ldcn vcmn xn 1e9
+* across each one holds their zero-current point. It is open at every frequency of the sweep,
+* and it is noiseless.
+Ldcp vcmp xp 1e20
+Ldcn vcmn xn 1e20
+
+* Accept the operating point to 10 mV and let pivots as small as the pseudo-resistors'
+* conductance stand, as the other small-signal benches do.
+.option vntol=1e-2 pivtol=1e-22
 
 .control
 * refuse an operating point that left OUT away from VREF, such as a transient fallback
