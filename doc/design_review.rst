@@ -5,7 +5,9 @@ The channel plan was reviewed before any circuit work, from the specification an
 alone, by working concrete cases through it. The findings F1 to F10 below are the result, each
 with the fix that the plan took. A second reading of the plan added R1 and R2. The rows S1 to
 S5 were found later, when the first transistor-level channel was simulated, and they changed
-the circuit or the plan. No limit of the specification was eased for any of them.
+the circuit or the plan. V1 to V5 come from a design review of that first channel, and W1 to
+W5 from a review of the plan for the drawn core and the model. No limit of the specification
+was eased for any of them.
 
 The figures named as covering a row come from ``signoff run signoff/fescue.toml`` on the
 schematic netlists (no block is drawn yet), unless another run is named.
@@ -147,6 +149,111 @@ Findings from the first simulations
        operating point with OUT more than 50 mV from VREF. The transient benches start from
        SETTLE high, as the channel does after power-up.
      - gain_20db, phase_margin_20db_mismatch and every .ac and .noise row at ss_cold
+
+Findings on the first circuit
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - 1 V of 50 Hz common mode at the body through both electrode networks, 40 dB range.
+       The review read 62.2 dB at tt on nominal transistors. The project's ``cm_50hz`` bench
+       read 72.9 dB at tt, 65.9 dB at ss_cold and 89.8 dB at ff_hot on the first circuit,
+       and 61.7 to 81.5 dB over 20 mismatch samples at tt (59.3 dB lowest at ss_cold), with
+       k = -2.3e-4 and a sigma of k of 4.3e-4. The review's lower figures were not
+       reproduced with this bench. An ideal tail current removed most of the systematic
+       part, so the tail's output conductance (4.8 uS at tt) was converted into a
+       differential error by the folded branches.
+     - Blocks cmrr_50hz at its 1 % point
+     - The level of N1 sets how the folded branches pass a common-mode current. With the
+       stage-2 and feedforward NMOS at L=10u, N1 sits near 0.42 V, about 75 mV above the
+       mirror's C1, where the systematic k nulls at every corner (k = -4.7e-6 at tt). The
+       random part came from the pair's length mismatch, which the kit draws once per
+       instance, through the gate capacitance at the virtual grounds. Each side is now
+       twelve units, which halves that part.
+     - ``cmrr_50hz_samples`` (every sample at least 50 dB) and ``cm_ratio_3sigma``
+       (3 sigma of k at most 3.2e-3), 20 samples at every corner: 66.6 dB lowest, sigma of
+       k 2.2e-4 to 2.3e-4
+   * - V2
+     - 5 of 20 mismatch samples of a 40 dB small-signal deck at ss_cold found no operating
+       point.
+     - Blocks V1's rows at ss_cold
+     - Every small-signal bench of the channel (``ac_40db``, ``ac_20db``, ``noise_40db``,
+       ``cm_50hz``, ``loop_20db``) holds the zero-current point of each pseudo-resistor with
+       a 1e20 H inductor, with the vntol and pivtol settings of S5. At ff_hot, where the
+       operating point solves without it, the figures agree within 0.5 % (f_high 25.71 kHz
+       against 25.83 kHz, noise 2.873 against 2.869 uVrms). At tt the deck without the hold
+       converged to a different state (noise 4.07 uVrms against 2.64).
+     - ``make mismatch`` (doc/mismatch.md) and the rows with samples
+   * - V3
+     - Noise 4.51 uVrms at ff_hot, 10 % under the limit before the layout adds gate wiring.
+     - Degrades margin
+     - Folded sources as stacks of three L=10u devices, the mirror as stacks of two, the pair
+       at 3000 um2 a side. Three attempts are recorded in the design failures.
+     - noise_40db and noise_40db_stretch (2.61 to 2.87 uVrms on the schematic)
+   * - V4
+     - The compensation fault patched circuits/fescue_amp.spice, which is not simulated once
+       the core is extracted.
+     - Loses the circuit fault
+     - The circuit fault is a range decode that ignores SETTLE in fescue_caparray, which
+       stays schematic. The layout fault is a patch of the layout script.
+     - The faults of ``signoff run``
+   * - V5
+     - 0.2 V peak of 50 Hz common mode at ss_cold drops the tail node below the tail's
+       saturation voltage.
+     - Degrades CMRR and linearity at ss_cold
+     - Not fixed by the V1 repair, which left the tail as it was. The case is in the
+       crossing record with its figures.
+     - ``make crossings`` (doc/crossings.md)
+
+Findings on the plan for the drawn core and the model
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A model bench without samples runs nominal models, so a model that asked the
+       transistors for mismatch would read the nominal common-mode gain.
+     - Would pass cmrr_50hz on a figure that the transistors fail
+     - The model takes its random part from its own sensitivity runs times the kit's
+       matching, checked against the transistor rows on ``cm_50hz``.
+     - The model is not built yet (signoff/pending)
+   * - W2
+     - The CMRR budget rested on the nominal figure, while the random part sets the 1 % point.
+     - Blocks cmrr_50hz at tt
+     - Budget k as its systematic part plus 2.33 sigma, at most 1e-3 at every corner. After
+       V1 this is 5.2e-4 at tt, 5.5e-4 at ss_cold and 5.3e-4 at ff_hot on the schematic.
+     - ``cm_ratio_3sigma`` and ``cmrr_50hz_samples``
+   * - W3
+     - One 80 um square of MIM for Cc breaks MIM.g (5625 um2 at most).
+     - Blocks drc of fescue_amp
+     - Cc is two 56.6 um squares, in the schematic and the layout.
+     - drc of signoff/fescue_amp.toml
+   * - W4
+     - A start-up bench that times IBIAS to its own final value passes a dead bias.
+     - Hides a dead bias
+     - Fixed before this review (R2).
+     - bias_startup
+   * - W5
+     - The pair's gate capacitance is in no capacitor element, so a model that adds up
+       netlist capacitors reads the noise gain 9 % low.
+     - Biases model_noise_agreement
+     - The model is to measure Ctot as the input admittance at XN of the biased channel.
+     - The model is not built yet (signoff/pending)
 
 Input-pair leakage record
 -------------------------

@@ -10,6 +10,24 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **Folded branches off at ss_cold.** At ss_cold the bias gives 0.78 uA, and the tail (6 um fingers) mirrored the 2 um input diode by 15.8 instead of 12, while the folded sources (9 um fingers) mirrored their 2.5 um master by 17. Each folded source then carried no more than the pair, the cascodes turned off and OUT railed. Every NMOS mirror now uses 1 um fingers and every folded PMOS source 2.5 um fingers.
 
+**Common mode through the tail.** The first circuit read 72.9 dB of CMRR at 50 Hz at tt and 65.9 dB at ss_cold in `cm_50hz`, and 59.3 dB in the worst of 20 mismatch samples. An ideal 12 uA tail in place of XM0 brought k from -5.1e-4 to -3.5e-5 at ss_cold, and an ideal source with 227 kOhm across it (1/gds of XM0) restored it, so the tail's output conductance was the cause. A tail at L=10u or four times wider barely moved it, because the tail runs near its saturation edge. The conversion of that common-mode current into N1 changed sign with the level of N1: k was -2.3e-4 with N1 at 0.49 V and +2.6e-4 with N1 at C1's level (0.34 V), at all three corners alike. XM11 and XM17 now run at L=10u with W chosen for N1 near 0.42 V, where k is under 3e-5 at every corner.
+
+**Random common-mode error from the pair's length.** One-device sensitivity runs at tt found that the random k came from the input pair's length mismatch, which the kit's model draws once per instance (3 nm sigma on 1 um, area-independent). A 0.3 % longer XM1 moved k by 3.2e-4 through the gate capacitance at XN. Thresholds of the folded sources and mirror gave under 1e-4 together. Each side of the pair is now twelve units of w=250u, and the sigma of k fell from 4.3e-4 to 2.2e-4 at every corner.
+
+**Noise attempts for the stretch row.** The first circuit read 4.08 to 4.51 uVrms. Each attempt below kept the supply current at 35.7 uA at tt and 47.4 uA at ff_hot, and its figures are from `noise_40db` on the schematic.
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | Folded sources and mirror as stacks of two L=10u devices at the same W/L | 2.80 | 2.94 | 3.18 |
+| 2 | Attempt 1 with the pair in twelve units of w=250u (3000 um2 a side) | | | 3.14 |
+| 3 | Attempt 2 with the folded sources as stacks of three | 2.64 | 2.61 | 2.87 |
+
+After attempt 1 the pair gave half of the noise at ff_hot, and more pair area raised the gate capacitance and so the noise gain, which is why attempt 2 gained little. Attempt 3 meets the stretch row at every corner on the schematic.
+
+**Noise bench on a wrong operating point.** With the new sizes, `noise_40db` without a DC hold read 3.56 uVrms at tt for one width of XM11 and 2.64 uVrms for widths on either side, and 5e9 uVrms at ss_cold for another. The operating point had converged to different virtual-ground levels. Every small-signal bench now holds the zero-current point of the pseudo-resistors with a 1e20 H inductor.
+
+**Loop bench in one mismatch sample.** With the settled sizes, sample 10 of `loop_20db` at ff_hot found no operating point for the .ac analysis after the first operating point had solved by source stepping. The loop bench now uses the vntol and pivtol settings of the other small-signal benches, and all 60 samples solve.
+
 ## Virtual grounds and operating point
 
 **Default gmin.** With ngspice's default gmin of 1e-12 S across every junction, the teraohm pseudo-resistors were shunted and the operating point failed. The configuration sets gmin to 1e-15 S.
