@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/fescue.toml
 
-.PHONY: all sim test pytest signoff pending sizing pair-leakage caparray clean
+.PHONY: all sim test pytest signoff pending sizing pair-leakage caparray mismatch crossings clean
 
 all: test
 
@@ -35,6 +35,14 @@ pair-leakage:
 # Type out the capacitor array netlist again
 caparray:
 	$(PYTHON) circuits/gen_caparray.py
+
+# Record 20 mismatch samples of the channel benches at every corner in doc/mismatch.md
+mismatch:
+	$(PYTHON) scripts/mismatch.py
+
+# Run the crossing corners and channel cases and record them in doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

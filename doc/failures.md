@@ -14,7 +14,7 @@ Each entry is a failure met while the channel was brought up, with its cause and
 
 **Random common-mode error from the pair's length.** One-device sensitivity runs at tt found that the random k came from the input pair's length mismatch, which the kit's model draws once per instance (3 nm sigma on 1 um, area-independent). A 0.3 % longer XM1 moved k by 3.2e-4 through the gate capacitance at XN. Thresholds of the folded sources and mirror gave under 1e-4 together. Each side of the pair is now twelve units of w=250u, and the sigma of k fell from 4.3e-4 to 2.2e-4 at every corner.
 
-**Noise attempts for the stretch row.** The first circuit read 4.08 to 4.51 uVrms. Each attempt below kept the supply current at 35.7 uA at tt and 47.4 uA at ff_hot, and its figures are from `noise_40db` on the schematic.
+**Noise attempts for the stretch row.** The first circuit read 4.08 to 4.51 uVrms. No attempt below changes a bias current, and the final sizes draw 35.7 uA at tt and 47.4 uA at ff_hot in `supply`. The figures are from `noise_40db` on the schematic.
 
 | Attempt | Change | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
