@@ -1,0 +1,528 @@
+#!/usr/bin/env python3
+# Stage 1 drawing
+
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import pcells  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build", "gds", "fescue_stage1.gds")
+
+# Frame and pins (um, origin at the lower-left corner)
+WIDTH = 235.0
+HEIGHT = 168.0
+RAIL = 3.0
+PINS = {
+    "VDD": ("Metal2", (0.0, 165.0, 235.0, 168.0)),
+    "VSS": ("Metal2", (0.0, 0.0, 235.0, 3.0)),
+    "INP": ("Metal2", (0.0, 5.0, 1.0, 5.6)),
+    "INN": ("Metal2", (0.0, 6.2, 1.0, 6.8)),
+    "N1": ("Metal3", (234.0, 110.7, 235.0, 111.3)),
+    "NB": ("Metal3", (234.0, 106.7, 235.0, 107.3)),
+    "PB": ("Metal3", (234.0, 102.7, 235.0, 103.3)),
+    "PCAS": ("Metal3", (234.0, 98.5, 235.0, 99.1)),
+}
+
+# Kit layers
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+TGO = (44, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
+VIA = {1: (19, 0), 2: (29, 0)}
+PIN_LAYER = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
+PIN, TEXT = 2, 25
+
+# Devices
+DEVICES = {
+    "pair": ("nmosHV", {"w": "250u", "l": "1u", "ng": "25"}),
+    "pair_dummy": ("nmosHV", {"w": "10u", "l": "1u", "ng": "1"}),
+    "tail": ("nmos", {"w": "24u", "l": "4u", "ng": "24"}),
+    "mirror": ("nmos", {"w": "15u", "l": "10u", "ng": "2"}),
+    "mirror_dummy": ("nmos", {"w": "7.5u", "l": "10u", "ng": "1"}),
+    "source": ("pmos", {"w": "135u", "l": "10u", "ng": "18"}),
+    "source_dummy": ("pmos", {"w": "7.5u", "l": "10u", "ng": "1"}),
+    "cascode": ("pmos", {"w": "12u", "l": "2u", "ng": "2"}),
+}
+
+# Wiring around a device, from its active edge
+BAR_GAP = 0.3
+BAR = 0.5
+POLY_GAP = 0.5
+POLY_BAR = 0.6
+TRACK = 0.4
+CONT_SIZE = 0.16
+CONT_PITCH = 1.0
+VIA_SIZE = 0.19
+PAD = 0.4
+PLATE = 9.0
+
+# Pair block
+PAIR_X = 9.5
+PAIR_PITCH = 36.0
+PAIR_GATE_DROP = 1.6
+PAIR_DRAIN_PAD = 1.6
+PAIR_TAPS_Y = 7.7
+ROW_PITCH = 17.6
+TAP = 1.0
+TAP_GAP = 0.6
+PAIR_ROWS = ["ABBAAB", "BAABBA", "BAABBA", "ABBAAB"]
+UNIT_VIAS = [2.0 + 4.3 * k for k in range(8)]
+GATE_SPINES = {"INP": 1.5, "INN": 2.9}
+SPINE = 0.6
+VSS_LINE = 2.0
+VSS_GAP = 0.4
+
+# Tail and centre line
+TAIL_Y = 5.3
+TAIL_SPINE = 1.0
+F_OFFSET = 4.0
+NB_X = 230.9
+
+# Mirror and cascodes
+MIRROR_Y = 81.9
+CASCODE_Y = 91.2
+CENTRE_GAP = 3.0
+DEVICE_GAP = 0.6
+N1_X = 212.0
+N1_TRACK = 90.0
+
+# Folded sources, bottom row first: name, ends net, middle net
+SOURCE_Y = 101.4
+SOURCE_PITCH = 10.6
+SOURCE_ROWS = [("XM4A", "S4A", "F2"), ("XM3A", "S3A", "F1"), ("XM3B", "S3B", "S3A"),
+               ("XM4B", "S4B", "S4A"), ("XM4C", "VDD", "S4B"), ("XM3C", "VDD", "S3B")]
+SOURCE_TAP_AFTER = 2
+SOURCE_TAP_STEP = 1.6
+SOURCE_SPINES = {"S3B": 1.5, "S4A": 3.5, "S4B": -5.5, "S3A": -3.5, "PB": -1.5}
+
+_devices = {}
+
+
+def device(key):
+    """Kit PCell KEY with its active box, contact strips and gate fingers"""
+    if key not in _devices:
+        kind, params = DEVICES[key]
+        cell = pcells.pcell(kind, "stage1_" + key, **params)
+        strip_pins(cell)
+        activ = max((p for p in cell.polygons if (p.layer, p.datatype) == ACTIV), key=lambda p: p.area())
+        (x0, y0), (x1, y1) = activ.bounding_box()
+        height = round(y1 - y0, 3)
+        strips, gates = set(), set()
+        for p in cell.polygons:
+            (a, b), (c, d) = p.bounding_box()
+            if (p.layer, p.datatype) == METAL[1] and round(d - b, 3) == height:
+                strips.add((round(a, 3), round(c, 3)))
+            if (p.layer, p.datatype) == POLY:
+                gates.add((round(a, 3), round(c, 3)))
+        _devices[key] = {"cell": cell, "width": round(x1 - x0, 3), "height": height,
+                         "strips": sorted(strips), "gates": sorted(gates)}
+    return _devices[key]
+
+
+def strip_pins(cell):
+    # Drop the PCell's own texts and pin shapes, so that only the cell's pins name nets
+    cell.remove(*cell.labels)
+    cell.remove(*[p for p in cell.polygons if p.datatype == PIN])
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def via(cell, x, y, lower, upper):
+    """Via stack at (x, y) from metal LOWER up to metal UPPER"""
+    h = PAD / 2
+    for level in range(lower, upper + 1):
+        rect(cell, METAL[level], x - h, y - h, x + h, y + h)
+    for level in range(lower, upper):
+        rect(cell, VIA[level], x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+
+
+def contacts(cell, x0, x1, y):
+    """Row of contacts along a poly bar"""
+    count = int((x1 - x0 - CONT_SIZE - 0.2) // CONT_PITCH) + 1
+    start = (x0 + x1) / 2 - (count - 1) * CONT_PITCH / 2
+    for k in range(count):
+        x = start + k * CONT_PITCH
+        rect(cell, CONT, x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
+
+
+def mos(cell, key, x, y, flip=False, pad=BAR, drop=0.0):
+    """Place device KEY with its active at (x, y) and return its ends bar, middle pad and gate strip.
+
+    The even strips (both ends) go down to the bar, the odd ones up to the pad, and the
+    fingers down past the bar to a contacted poly bar. FLIP turns all of it upside down.
+    """
+    dev = device(key)
+    h = dev["height"]
+    cell.add(gdstk.Reference(dev["cell"], (x, y + h) if flip else (x, y), x_reflection=flip))
+
+    def box(layer, a, v0, b, v1):
+        y0, y1 = (y + h - v1, y + h - v0) if flip else (y + v0, y + v1)
+        if layer:
+            rect(cell, layer, x + a, y0, x + b, y1)
+        return (x + a, y0, x + b, y1)
+
+    strips, gates = dev["strips"], dev["gates"]
+    left, right = strips[0][0], strips[-1][1]
+    ends_bar = box(METAL[1], left, -BAR_GAP - BAR, right, -BAR_GAP)
+    middle_pad = box(METAL[1], left, h + BAR_GAP, right, h + BAR_GAP + pad)
+    for k, (a, b) in enumerate(strips):
+        if k % 2 == 0:
+            box(METAL[1], a, -BAR_GAP - BAR, b, 0)
+        else:
+            box(METAL[1], a, h, b, h + BAR_GAP + pad)
+
+    top = -BAR_GAP - BAR - POLY_GAP
+    for a, b in gates:
+        box(POLY, a, top - POLY_BAR, b, 0)
+    box(POLY, gates[0][0], top - POLY_BAR, gates[-1][1], top)
+    gate = box(METAL[1], gates[0][0], top - POLY_BAR - drop, gates[-1][1], top)
+    bar = box(None, gates[0][0], top - POLY_BAR, gates[-1][1], top)
+    contacts(cell, bar[0], bar[2], (bar[1] + bar[3]) / 2)
+    return {"ends": ends_bar, "middle": middle_pad, "gate": gate}
+
+
+def dummy(cell, key, x, y, y0, y1):
+    """Dummy device with gate, source and drain on one M1 plate from Y0 to Y1"""
+    dev = device(key)
+    mos(cell, key, x, y)
+    x0 = x + dev["strips"][0][0]
+    rect(cell, METAL[1], x0, y0, min(x + dev["strips"][-1][1], x0 + PLATE), y1)
+
+
+def tap(cell, kind, x0, x1, y):
+    """Horizontal ptap1 or ntap1 strip with its active from x0 to x1 and y to y + TAP"""
+    length = round(x1 - x0, 3)
+    name = "stage1_%s_%s" % (kind, ("%g" % length).replace(".", "p"))
+    if name not in _devices:
+        strap = pcells.pcell(kind, name, w="%gu" % length, l="%gu" % TAP)
+        strip_pins(strap)
+        _devices[name] = {"cell": strap}
+    cell.add(gdstk.Reference(_devices[name]["cell"], (x0, y)))
+    rect(cell, METAL[1], x0, y + 0.08, x1, y + TAP - 0.08)
+
+
+def centre(box):
+    return (box[1] + box[3]) / 2
+
+
+def to_pin(cell, name, x, y):
+    """Metal3 from (x, y) to the pin NAME on the right edge"""
+    x0, y0, x1, y1 = PINS[name][1]
+    h = (y1 - y0) / 2
+    rect(cell, METAL[3], x - PAD / 2, min(y, y0 + h) - h, x + PAD / 2, max(y, y0 + h) + h)
+    rect(cell, METAL[3], x - PAD / 2, y0, x1, y1)
+
+
+def pin(cell, name):
+    metal, (x0, y0, x1, y1) = PINS[name]
+    layer = PIN_LAYER[metal]
+    rect(cell, (layer, 0), x0, y0, x1, y1)
+    rect(cell, (layer, PIN), x0, y0, x1, y1)
+    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=TEXT))
+
+
+def pair_centre():
+    return PAIR_X + (len(PAIR_ROWS[0]) * PAIR_PITCH - (PAIR_PITCH - device("pair")["width"])) / 2
+
+
+def draw_pair(cell):
+    """Input pair rows with their taps, tracks and spines"""
+    unit = device("pair")
+    spare = device("pair_dummy")
+    gap = PAIR_PITCH - unit["width"]
+    count = len(PAIR_ROWS[0])
+    right = PAIR_X + count * PAIR_PITCH - gap
+    xc = pair_centre()
+    left_x = PAIR_X - gap - spare["width"]
+    right_x = right + gap
+    vss_lines = [(left_x - VSS_GAP - VSS_LINE, left_x - VSS_GAP),
+                 (right_x + spare["width"] + VSS_GAP, right_x + spare["width"] + VSS_GAP + VSS_LINE)]
+    tap_x0, tap_x1 = vss_lines[0][0], vss_lines[1][1]
+    rows = []
+
+    # ptap strips between rows, each under a Metal2 shield
+    for k in range(len(PAIR_ROWS) + 1):
+        y = PAIR_TAPS_Y + k * ROW_PITCH
+        tap(cell, "ptap1", tap_x0, tap_x1, y)
+        rect(cell, METAL[2], tap_x0, y + 0.2, tap_x1, y + TAP - 0.2)
+        for j in range(int((tap_x1 - tap_x0 - 2 * VSS_LINE - 4.0) // 10) + 1):
+            via(cell, tap_x0 + VSS_LINE + 2.0 + 10 * j, y + TAP / 2, 1, 2)
+
+    for r, order in enumerate(PAIR_ROWS):
+        y = PAIR_TAPS_Y + TAP + TAP_GAP + BAR_GAP + BAR + POLY_GAP + POLY_BAR + PAIR_GATE_DROP + r * ROW_PITCH
+        swap = r % 2 == 1
+        gate_upper = y - BAR_GAP - BAR - POLY_GAP - POLY_BAR - 0.2 - TRACK
+        gate_lower = gate_upper - TRACK - 0.3
+        drain_lower = y + unit["height"] + BAR_GAP + 0.4
+        drain_upper = drain_lower + TRACK + 0.3
+        tracks = {"INN": gate_upper, "INP": gate_lower, "F1": drain_lower, "F2": drain_upper}
+        if swap:
+            tracks = {"INN": gate_lower, "INP": gate_upper, "F1": drain_upper, "F2": drain_lower}
+
+        # units
+        for k, side in enumerate(order):
+            x = PAIR_X + k * PAIR_PITCH
+            bars = mos(cell, "pair", x, y, pad=PAIR_DRAIN_PAD, drop=PAIR_GATE_DROP)
+            gate_net, drain_net = ("INN", "F1") if side == "A" else ("INP", "F2")
+            for dx in UNIT_VIAS:
+                via(cell, x + dx, tracks[gate_net] + TRACK / 2, 1, 2)
+                via(cell, x + dx, tracks[drain_net] + TRACK / 2, 1, 2)
+
+        # tail bar along the row
+        ends = unit["strips"]
+        rect(cell, METAL[1], PAIR_X + ends[0][0], y - BAR_GAP - BAR,
+             right - gap - unit["width"] + ends[-2][1], y - BAR_GAP)
+        via(cell, xc, y - BAR_GAP - BAR / 2, 1, 3)
+
+        # dummies at the row ends
+        y0, y1 = y - BAR_GAP - BAR - POLY_GAP - POLY_BAR, y + unit["height"] + BAR_GAP + BAR
+        dummy(cell, "pair_dummy", left_x, y, y0, y1)
+        rect(cell, METAL[1], vss_lines[0][1] - 0.1, y0, left_x + spare["strips"][0][0] + 0.1, y1)
+        dummy(cell, "pair_dummy", right_x, y, y0, y1)
+        rect(cell, METAL[1], right_x + spare["strips"][-1][1] - 0.1, y0, vss_lines[1][0] + 0.1, y1)
+
+        # gate and drain tracks
+        for net in ("INN", "INP"):
+            rect(cell, METAL[2], GATE_SPINES["INP"], tracks[net], right, tracks[net] + TRACK)
+            via(cell, GATE_SPINES[net] + SPINE / 2, tracks[net] + TRACK / 2, 2, 3)
+        for net, dx in (("F1", -F_OFFSET), ("F2", F_OFFSET)):
+            rect(cell, METAL[2], PAIR_X, tracks[net], right, tracks[net] + TRACK)
+            via(cell, xc + dx, tracks[net] + TRACK / 2, 2, 3)
+        rows.append({"y": y, "tracks": tracks})
+
+    # VSS lines joining taps and dummies
+    top = PAIR_TAPS_Y + len(PAIR_ROWS) * ROW_PITCH + TAP
+    for x0, x1 in vss_lines:
+        rect(cell, METAL[1], x0, PAIR_TAPS_Y, x1, top)
+        rect(cell, METAL[2], x0, 0, x1, PAIR_TAPS_Y + TAP)
+        for dx in (0.5, 1.5):
+            via(cell, x0 + dx, PAIR_TAPS_Y + TAP / 2, 1, 2)
+
+    # thick oxide over the whole block
+    rect(cell, TGO, tap_x0 - 0.3, PAIR_TAPS_Y - 0.3, tap_x1 + 0.3, top + 0.3)
+
+    # gate spines and input pins
+    low = min(PINS["INP"][1][1], PINS["INN"][1][1])
+    high = max(rows[-1]["tracks"]["INN"], rows[-1]["tracks"]["INP"]) + TRACK
+    for net, x in GATE_SPINES.items():
+        pin_y0, pin_y1 = PINS[net][1][1], PINS[net][1][3]
+        rect(cell, METAL[3], x, low, x + SPINE, high)
+        rect(cell, METAL[2], 0, pin_y0, x + SPINE, pin_y1)
+        via(cell, x + SPINE / 2, (pin_y0 + pin_y1) / 2, 2, 3)
+    return rows
+
+
+def draw_tail(cell, rows):
+    """Tail device under the pair, its gate to NB and its drain up the centre line"""
+    dev = device("tail")
+    xc = pair_centre()
+    bars = mos(cell, "tail", xc - dev["width"] / 2, TAIL_Y)
+
+    # source to the rail
+    x0, y0, x1, y1 = bars["ends"]
+    rect(cell, METAL[1], x0 - 1.5, y0, x0, y1)
+    rect(cell, METAL[1], x0 - 1.5, 0, x0 - 0.6, y1)
+
+    # gate to the NB pin
+    x0, y0, x1, y1 = bars["gate"]
+    rect(cell, METAL[1], x1, y0, NB_X + SPINE, y1)
+    via(cell, NB_X + SPINE / 2, (y0 + y1) / 2, 1, 2)
+    nb = centre(PINS["NB"][1])
+    rect(cell, METAL[2], NB_X, (y0 + y1) / 2 - PAD / 2, NB_X + SPINE, nb + PAD / 2)
+    via(cell, NB_X + SPINE / 2, nb, 2, 3)
+    to_pin(cell, "NB", NB_X + SPINE / 2, nb)
+
+    # drain up the centre line to every row's tail bar
+    x0, y0, x1, y1 = bars["middle"]
+    via(cell, xc, (y0 + y1) / 2, 1, 3)
+    top = rows[-1]["y"] - BAR_GAP - BAR / 2
+    rect(cell, METAL[3], xc - TAIL_SPINE / 2, (y0 + y1) / 2, xc + TAIL_SPINE / 2, top + PAD / 2)
+
+
+def draw_mirror(cell, tap_y):
+    """Mirror row on the centre line, the cascodes over it and the strap between them"""
+    mirror, spare, cascode = device("mirror"), device("mirror_dummy"), device("cascode")
+    xc = pair_centre()
+    width = mirror["width"]
+    x7a = xc - CENTRE_GAP / 2 - width
+    x7b = x7a - DEVICE_GAP - width
+    x8a = xc + CENTRE_GAP / 2
+    x8b = x8a + width + DEVICE_GAP
+    b7b, b7a, b8a, b8b = [mos(cell, "mirror", x, MIRROR_Y) for x in (x7b, x7a, x8a, x8b)]
+
+    # S7, S8 and the common gate C1
+    for left, right in ((b7b, b7a), (b8a, b8b)):
+        rect(cell, METAL[1], left["ends"][0], left["ends"][1], right["ends"][2], right["ends"][3])
+    g0, g1 = b7b["gate"], b8b["gate"]
+    rect(cell, METAL[1], g0[0], g0[1], g1[2], g1[3])
+    rect(cell, POLY, g0[0], g0[1], g1[2], g1[3])
+    pad = b7a["middle"]
+    rect(cell, METAL[1], pad[2], pad[1], xc - 0.3, pad[3])
+    link = xc - 0.65
+    via(cell, link, (g0[1] + g0[3]) / 2, 1, 2)
+    via(cell, link, (pad[1] + pad[3]) / 2, 1, 2)
+    rect(cell, METAL[2], link - PAD / 2, (g0[1] + g0[3]) / 2, link + PAD / 2, (pad[1] + pad[3]) / 2)
+
+    # dummies tied to VSS through the tap below
+    pad_top = b7b["middle"][3]
+    xl = x7b - DEVICE_GAP - spare["width"]
+    xr = x8b + width + DEVICE_GAP
+    dummy(cell, "mirror_dummy", xl, MIRROR_Y, tap_y + 0.5, pad_top)
+    dummy(cell, "mirror_dummy", xr, MIRROR_Y, tap_y + 0.5, pad_top)
+    rect(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, b7b["middle"][1], b7b["middle"][0], pad_top)
+    rect(cell, METAL[1], b8b["middle"][2], b8b["middle"][1], xr + spare["strips"][0][0] + 0.1, pad_top)
+
+    # cascodes, drains down onto the mirror pads
+    c5 = mos(cell, "cascode", xc - CENTRE_GAP / 2 - cascode["width"], CASCODE_Y, flip=True)
+    c6 = mos(cell, "cascode", xc + CENTRE_GAP / 2, CASCODE_Y, flip=True)
+    for upper, lower in ((c5, b7a), (c6, b8a)):
+        rect(cell, METAL[1], upper["middle"][0], lower["middle"][1], upper["middle"][2], upper["middle"][3])
+    landings = {}
+    for net, dx, bars in (("F1", -F_OFFSET, c5), ("F2", F_OFFSET, c6)):
+        landings[net] = centre(bars["ends"])
+        via(cell, xc + dx, landings[net], 1, 3)
+
+    # PCAS out to its pin
+    g0, g1 = c5["gate"], c6["gate"]
+    rect(cell, POLY, g0[0], g0[1], g1[2], g1[3])
+    rect(cell, METAL[1], g0[0], g0[1], WIDTH - 1.0, g0[3])
+    via(cell, WIDTH - 1.3, centre(g0), 1, 3)
+    to_pin(cell, "PCAS", WIDTH - 1.3, centre(g0))
+
+    # N1 out to its pin
+    n1 = centre(PINS["N1"][1])
+    via(cell, xc + F_OFFSET, N1_TRACK + TRACK / 2, 1, 2)
+    rect(cell, METAL[2], xc + F_OFFSET - PAD / 2, N1_TRACK, N1_X + SPINE, N1_TRACK + TRACK)
+    rect(cell, METAL[2], N1_X, N1_TRACK, N1_X + SPINE, n1 + PAD / 2)
+    via(cell, N1_X + SPINE / 2, n1, 2, 3)
+    to_pin(cell, "N1", N1_X + SPINE / 2, n1)
+    return landings
+
+
+def source_y(k):
+    return SOURCE_Y + k * SOURCE_PITCH + (SOURCE_TAP_STEP if k > SOURCE_TAP_AFTER else 0)
+
+
+def draw_sources(cell):
+    """Folded PMOS stacks in six rows with dummies, n-well taps and the F lines"""
+    dev, spare = device("source"), device("source_dummy")
+    xc = pair_centre()
+    x = xc - dev["width"] / 2
+    xl = x - DEVICE_GAP - spare["width"]
+    xr = x + dev["width"] + DEVICE_GAP
+    end = x + dev["width"]
+    spine_x = {net: (x + dx if dx > 0 else end + dx) for net, dx in SOURCE_SPINES.items()}
+    reach, landings = {}, {}
+
+    def join(net, x_at, box):
+        y = (box[1] + box[3]) / 2
+        via(cell, x_at, y, 1, 2)
+        low, high = reach.get(net, (y, y))
+        reach[net] = (min(low, y), max(high, y))
+
+    # rows with their dummies
+    for k, (_, ends_net, middle_net) in enumerate(SOURCE_ROWS):
+        y = source_y(k)
+        bars = mos(cell, "source", x, y)
+        mos(cell, "source_dummy", xl, y)
+        mos(cell, "source_dummy", xr, y)
+        rect(cell, PSD, xl - 0.18, y - 0.3, xr + spare["width"] + 0.18, y + dev["height"] + 0.3)
+        for net, box in ((ends_net, bars["ends"]), (middle_net, bars["middle"])):
+            if net == "VDD":
+                rect(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, box[1], xr + spare["strips"][0][0] + 0.1, box[3])
+            elif net in spine_x:
+                join(net, spine_x[net], box)
+        join("PB", spine_x["PB"], bars["gate"])
+        if middle_net in ("F1", "F2"):
+            landings[middle_net] = centre(bars["middle"])
+            via(cell, xc + (-F_OFFSET if middle_net == "F1" else F_OFFSET), landings[middle_net], 1, 3)
+
+    # dummy plates and VDD spines
+    y0 = SOURCE_Y - BAR_GAP - BAR - POLY_GAP - POLY_BAR
+    y1 = source_y(len(SOURCE_ROWS) - 1) + spare["height"] + BAR_GAP + BAR
+    tap_y = CASCODE_Y + 1.0
+    middle_tap_y = source_y(SOURCE_TAP_AFTER) + dev["height"] + BAR_GAP + BAR + 0.5
+    for dx in (xl, xr):
+        plate = dx + spare["strips"][0][0]
+        rect(cell, METAL[1], plate, y0, plate + PLATE, y1)
+        spine = plate + PLATE / 2 + (1.5 if dx == xr else 0)
+        rect(cell, METAL[2], spine - SPINE / 2, tap_y + TAP / 2 - PAD / 2, spine + SPINE / 2, HEIGHT)
+        via(cell, spine, tap_y + TAP / 2, 1, 2)
+        for k in range(len(SOURCE_ROWS)):
+            via(cell, spine, source_y(k) + spare["height"] / 2, 1, 2)
+        via(cell, spine, HEIGHT - RAIL / 2, 1, 2)
+
+    # n-well taps under the rail, between the stacks and beside the cascodes
+    tap(cell, "ntap1", xl, xr + spare["width"], HEIGHT - RAIL + 1.0)
+    tap(cell, "ntap1", xl, xr + spare["width"], middle_tap_y)
+    tap(cell, "ntap1", xl, xc - 9.0, tap_y)
+    tap(cell, "ntap1", xc + 9.0, xr + spare["width"], tap_y)
+    rect(cell, NWELL, xl - 1.0, CASCODE_Y - 0.8, xr + spare["width"] + 1.0, HEIGHT - 0.5)
+
+    # spines, and PB out to its pin
+    pb = centre(PINS["PB"][1])
+    low, high = reach["PB"]
+    reach["PB"] = (min(low, pb), high)
+    for net, (low, high) in reach.items():
+        sx = spine_x[net]
+        rect(cell, METAL[2], sx - SPINE / 2, low - PAD / 2, sx + SPINE / 2, high + PAD / 2)
+    via(cell, spine_x["PB"], pb, 2, 3)
+    to_pin(cell, "PB", spine_x["PB"], pb)
+    return landings
+
+
+def draw_f_lines(cell, rows, *landings):
+    """F1 and F2 up the centre line, both as long, so that they load the two sides alike"""
+    xc = pair_centre()
+    low = min(min(row["tracks"]["F1"], row["tracks"]["F2"]) for row in rows)
+    high = max(y for group in landings for y in group.values()) + PAD / 2
+    for dx in (-F_OFFSET, F_OFFSET):
+        rect(cell, METAL[3], xc + dx - SPINE / 2, low, xc + dx + SPINE / 2, high)
+
+
+def draw_stage1():
+    """Return the cell fescue_stage1"""
+    cell = gdstk.Cell("fescue_stage1")
+
+    # supply rails, the VSS one over its tap
+    for y in (0, HEIGHT - RAIL):
+        rect(cell, METAL[1], 0, y, WIDTH, y + RAIL)
+        rect(cell, METAL[2], 0, y, WIDTH, y + RAIL)
+        for k in range(int(WIDTH // 2)):
+            via(cell, 1.0 + 2 * k, y + 0.5, 1, 2)
+            via(cell, 1.0 + 2 * k, y + RAIL - 0.5, 1, 2)
+    tap(cell, "ptap1", 1.0, WIDTH - 1.0, 1.0)
+
+    rows = draw_pair(cell)
+    draw_tail(cell, rows)
+    tap_y = PAIR_TAPS_Y + len(PAIR_ROWS) * ROW_PITCH
+    draw_f_lines(cell, rows, draw_mirror(cell, tap_y), draw_sources(cell))
+
+    for name in PINS:
+        pin(cell, name)
+    return cell
+
+
+def main():
+    print("drawing fescue_stage1", flush=True)
+    cell = draw_stage1()
+    library = gdstk.Library("fescue_stage1", unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    library.write_gds(GDS)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print("wrote %s, extent %.2f x %.2f um" % (os.path.relpath(GDS, ROOT), x1 - x0, y1 - y0))
+
+
+if __name__ == "__main__":
+    main()
