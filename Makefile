@@ -2,23 +2,24 @@
 
 PYTHON ?= python3
 CONFIG := signoff/fescue.toml
+CONFIGS := signoff/fescue.toml signoff/fescue_amp.toml
 
-.PHONY: all sim test pytest signoff pending sizing pair-leakage caparray mismatch crossings clean
+.PHONY: all sim test pytest signoff pending sizing pair-leakage caparray mismatch crossings gds layout-plot clean
 
 all: test
 
 # Run the main job: the 40 dB transient at typical, printing its gain
-sim:
+sim: gds
 	signoff sim $(CONFIG) tran_40db --corner tt
 
-# Run the project's tests, then the whole sign-off, then print what is still open
+# Run the project's tests, then the whole sign-off of every configuration, then print what is still open
 test: pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: gds
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -43,6 +44,14 @@ mismatch:
 # Run the crossing corners and channel cases and record them in doc/crossings.md
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# Draw the amplifier core into build/gds/fescue_amp.gds
+gds:
+	$(PYTHON) layout/fescue_amp.py
+
+# Redraw the layout picture doc/plots/fescue_amp_layout.png
+layout-plot: gds
+	$(PYTHON) layout/plot.py
 
 clean:
 	rm -rf build

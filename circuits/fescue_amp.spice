@@ -15,11 +15,7 @@ XS1 VDD VSS INP INN N1 IBIAS PB PCAS fescue_stage1
 XS23 VDD VSS N1 OUT IBIAS fescue_stage23
 
 * compensation
-XCCA N1 OUT cap_cmim w=56.6u l=56.6u $ Cc near 9.6 pF in two squares, GBW gm1/Cc near 3 MHz
+XCCA N1 OUT cap_cmim w=56.6u l=56.6u $ Cc near 9.6 pF in two squares, GBW gm1/Cc near 3 MHz; top plate on N1
 XCCB N1 OUT cap_cmim w=56.6u l=56.6u $ one MIM device may not exceed 5625 um2
-
-* wire loads
-XCW1 N1 VSS cparasitic c=40f $ estimate, Cc bottom plate route and two gates
-XCWO OUT VSS cparasitic c=60f $ estimate, output route to the pin and the feedback unit
 
 .ends fescue_amp

@@ -20,7 +20,4 @@ XM16 OUT NB VSS VSS sg13_lv_nmos w=8u l=4u ng=8 $ 4 uA sink, eight 1 um fingers
 * feedforward
 XM17 OUT N1 VSS VSS sg13_lv_nmos w=5.4u l=10u $ gmf, 4 uA at the density of XM11, so gmf is 2.7 gm2
 
-* wire load
-XCW2 N2 VSS cparasitic c=15f $ estimate, short route from XM13 to XM15 and Ra
-
 .ends fescue_stage23

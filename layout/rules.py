@@ -137,15 +137,32 @@ def wide_line_space(metal, lines, width, run, search, dbu):
     return min(spaces) * dbu if spaces else None
 
 
+def check_netlist(path, name):
+    """Stop unless the netlist defines the cell that is measured."""
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except OSError as error:
+        fail(f"cannot read netlist {path}: {error.strerror}")
+    names = [line.split()[1].lower() for line in text.splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if name.lower() not in names:
+        fail(f"netlist {path} defines no subcircuit {name}, so the GDS is not the simulated cell")
+    print(f"netlist {path} defines {name}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spaces on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell (default: the only top cell)")
+    parser.add_argument("--netlist", help="extracted netlist that must define the same cell")
     args = parser.parse_args()
 
     print(f"reading {args.gds}", flush=True)
     layout, cell = read_top_cell(args.gds, args.cell)
     print(f"top cell {cell.name}, database unit {layout.dbu} um", flush=True)
+    if args.netlist:
+        check_netlist(args.netlist, cell.name)
 
     # Check the metal layers first
     metals = {name: shapes(layout, cell, layer) for name, layer in METALS.items()}

@@ -263,3 +263,26 @@ def test_empty_metal1_fails(tmp_path):
     assert result.returncode != 0
     assert "no Metal1" in result.stderr
     assert figures == {}
+
+
+def test_netlist_of_the_cell_is_accepted(tmp_path):
+    gds = tmp_path / "case.gds"
+    write_gds(gds, tie(0, 0, 2, 2) + nplus(5, 0, 6, 2))
+    netlist = tmp_path / "case.spice"
+    netlist.write_text(f"* extracted\n.subckt {CELL} VDD VSS\n.ends\n")
+    result, figures = run_rules(gds, "--netlist", str(netlist))
+    assert result.returncode == 0
+    assert "lu_b_um" in figures
+
+
+@pytest.mark.parametrize("text", [None, "* extracted\n.subckt other VDD VSS\n.ends\n"])
+def test_netlist_of_another_cell_fails(tmp_path, text):
+    gds = tmp_path / "case.gds"
+    write_gds(gds, tie(0, 0, 2, 2) + nplus(5, 0, 6, 2))
+    netlist = tmp_path / "case.spice"
+    if text is not None:
+        netlist.write_text(text)
+    result, figures = run_rules(gds, "--netlist", str(netlist))
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert figures == {}
