@@ -23,7 +23,7 @@ Cadc out 0 2p
 .control
 op
 let n1 = v(xdut.xa.n1)
-let tail = v(xdut.xa.xs1.tail)
+let tail = v(xdut.xa.xs1_tail)
 let offset = 1e3*(v(out) - v(vref))
 echo "n1_v = $&n1"
 echo "tail_v = $&tail"

@@ -22,10 +22,8 @@ Xdut vdd 0 inp inn out ibias fescue_amp
 
 .control
 op
-let gm2 = @n.xdut.xs23.xm11.nsg13_lv_nmos[gm]
-let gmf = @n.xdut.xs23.xm17.nsg13_lv_nmos[gm]
-let ratio = gmf/gm2
-echo "stage-2 and feedforward transconductance: gm2 $&gm2 S, gmf $&gmf S, gmf/gm2 $&ratio"
+let rest = v(out) - v(vref)
+echo "OUT rests $&rest V from VREF"
 ac dec 10 1m 100meg
 let gain = db(v(out)/v(inp,inn))
 meas ac a0_db find gain at=1m

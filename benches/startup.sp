@@ -40,7 +40,8 @@ Cl out_l 0 2p
 .control
 * conducting operating point of this corner
 op
-let ibias_op = @n.xs.xa.xmb0.nsg13_lv_nmos[ids]
+* IBIAS is read at the bias block's output pair, which stays schematic
+let ibias_op = @n.xs.xb.xm5a.nsg13_lv_pmos[ids] + @n.xs.xb.xm5b.nsg13_lv_pmos[ids]
 let out_op = v(out_s)
 echo "conducting operating point: IBIAS $&ibias_op A, OUT $&out_op V"
 if ibias_op < 0.2e-6
@@ -54,16 +55,18 @@ set supply90 = "$&supply90"
 set out_op = "$&out_op"
 
 * power-up transients
-save v(vfast) v(vslow) v(out_f) @n.xf.xa.xmb0.nsg13_lv_nmos[ids] @n.xl.xa.xmb0.nsg13_lv_nmos[ids]
+save v(vfast) v(vslow) v(out_f) @n.xf.xb.xm5a.nsg13_lv_pmos[ids] @n.xf.xb.xm5b.nsg13_lv_pmos[ids] @n.xl.xb.xm5a.nsg13_lv_pmos[ids] @n.xl.xb.xm5b.nsg13_lv_pmos[ids]
 tran 1u 3m 0 2u
+let ibias_f = @n.xf.xb.xm5a.nsg13_lv_pmos[ids] + @n.xf.xb.xm5b.nsg13_lv_pmos[ids]
+let ibias_l = @n.xl.xb.xm5a.nsg13_lv_pmos[ids] + @n.xl.xb.xm5b.nsg13_lv_pmos[ids]
 
 * bias start-up from 90 % supply, worst of both ramps
 meas tran fast_t90 when v(vfast)=$supply90 rise=1
-meas tran fast_up when @n.xf.xa.xmb0.nsg13_lv_nmos[ids]=$threshold rise=last
-meas tran fast_end find @n.xf.xa.xmb0.nsg13_lv_nmos[ids] at=3m
+meas tran fast_up when ibias_f=$threshold rise=last
+meas tran fast_end find ibias_f at=3m
 meas tran slow_t90 when v(vslow)=$supply90 rise=1
-meas tran slow_up when @n.xl.xa.xmb0.nsg13_lv_nmos[ids]=$threshold rise=last
-meas tran slow_end find @n.xl.xa.xmb0.nsg13_lv_nmos[ids] at=3m
+meas tran slow_up when ibias_l=$threshold rise=last
+meas tran slow_end find ibias_l at=3m
 if fast_end < $threshold
   echo "Error: IBIAS below 90 % of its operating point after the fast ramp"
   quit 1
