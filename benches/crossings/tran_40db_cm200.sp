@@ -1,0 +1,56 @@
+tran_40db_cm200 transient gain at 100 Hz, 40 dB range, 0.2 V of 50 Hz common mode
+.include circuits/fescue_channel.spice
+.include benches/fixture.inc
+
+* supply, reference and electrodes: 1 mV differential at 100 Hz on 0.2 V of 50 Hz common mode
+Vdd vdd 0 {vdd}
+Xref vdd vref reference
+Vbody body 0 dc {vdd/2} sin({vdd/2} 0.2 50)
+Vp skinp body dc 0.3 sin(0.3 0.5m 100)
+Vn skinn body dc 0 sin(0 0.5m 100 0 0 180)
+Xep skinp inp electrode
+Xen skinn inn electrode
+
+* range and settle pins
+Xrange range level value=0
+* SETTLE is held high for the first 1 ms, as after power-up
+Vsettle settle_src 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
+Rsettle settle_src settle 1k
+
+* channel and ADC load
+Xdut vdd 0 inp inn vref range settle out fescue_channel
+Cadc out 0 2p
+
+.control
+save v(out) v(skinp) v(skinn) v(xdut.xa.xs1_tail)
+
+* keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, after 20 ms of settling
+tran 5u 60m 20m
+
+* lowest tail node over the record
+meas tran tail_min_v min v(xdut.xa.xs1_tail)
+
+* project OUT on 100 Hz, 50 Hz and 150 Hz over whole periods
+linearize v(out) v(skinp) v(skinn)
+let w = 2*pi*100
+let vin = v(skinp) - v(skinn)
+let out_sin = mean(v(out)*sin(w*time))
+let out_cos = mean(v(out)*cos(w*time))
+let in_sin = mean(vin*sin(w*time))
+let in_cos = mean(vin*cos(w*time))
+let gain = 10*log10((out_sin^2 + out_cos^2)/(in_sin^2 + in_cos^2))
+echo "gain_db = $&gain"
+
+let w50 = 2*pi*50
+let cm_sin = mean(v(out)*sin(w50*time))
+let cm_cos = mean(v(out)*cos(w50*time))
+let cm_50hz_mv = 2e3*sqrt(cm_sin^2 + cm_cos^2)
+echo "cm_50hz_mv = $&cm_50hz_mv"
+
+let w150 = 2*pi*150
+let h3_sin = mean(v(out)*sin(w150*time))
+let h3_cos = mean(v(out)*cos(w150*time))
+let h3_150hz_mv = 2e3*sqrt(h3_sin^2 + h3_cos^2)
+echo "h3_150hz_mv = $&h3_150hz_mv"
+.endc
+.end
