@@ -7,7 +7,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from sim_record import ROOT, RunFailed, check_unchanged, commit, fail, sim, snapshot, tree_note
+from sim_record import CORES, ROOT, RunFailed, check_unchanged, commit, fail, sim, snapshot, tree_note
 
 CONFIG = "crossings/crossings.toml"
 RECORD = ROOT / "doc" / "crossings.md"
@@ -245,7 +245,7 @@ def write(runs, corners_of, every, errors, failed, verdicts, corners_used, head,
         "sign-off corners and rows, and adds the crossing corners and the decks under `benches/crossings`. "
         "CI does not run it.",
         "",
-        f"You can make this record again with `make crossings`, which took {minutes:.1f} minutes on two cores "
+        f"You can make this record again with `make crossings`, which took {minutes:.1f} minutes on {CORES} cores "
         f"for this one. {tree_note(head, changed, inputs)} Each figure is one run of `signoff sim` with no "
         f"mismatch, and {source}. A limit named by a row is that row's of the specification table, "
         "taken from the configuration.",

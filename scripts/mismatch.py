@@ -3,7 +3,7 @@
 
 import time
 
-from sim_record import INPUTS, ROOT, RunFailed, check_unchanged, commit, fail, sim, snapshot, tree_note
+from sim_record import CORES, INPUTS, ROOT, RunFailed, check_unchanged, commit, fail, sim, snapshot, tree_note
 
 CONFIG = "signoff/fescue.toml"
 BENCHES = ["ac_40db", "ac_20db", "open_loop", "noise_40db", "cm_50hz"]
@@ -33,7 +33,7 @@ def write(results, head, changed, inputs, minutes):
         "with fixed seeds, at each sign-off corner. They are the figures that "
         f"`signoff sim {CONFIG} BENCH --corner CORNER --samples {SAMPLES}` printed, as its least, greatest "
         "and sigma, for each bench and corner. You can make the record again with `make mismatch`, "
-        f"which took {minutes:.1f} minutes on two cores for this one. {tree_note(head, changed, inputs)}",
+        f"which took {minutes:.1f} minutes on {CORES} cores for this one. {tree_note(head, changed, inputs)}",
         "",
         netlist_sentence(results),
         "",

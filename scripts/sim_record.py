@@ -2,15 +2,18 @@
 
 import fnmatch
 import hashlib
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORES = 2
+# Parallel runs, two unless RECORD_CORES says otherwise
+CORES = int(os.environ.get("RECORD_CORES", "2"))
 INPUTS = ["circuits/*.spice", "benches/*.sp", "benches/*.inc", "benches/blocks/*.sp", "benches/crossings/*.sp",
-          "signoff/fescue.toml", "signoff/fescue.limits.toml", "crossings/*.toml", "build/gds/*.gds"]
+          "signoff/fescue.toml", "signoff/fescue.limits.toml", "crossings/*.toml", "build/gds/*.gds",
+          "layout/*.py"]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 GROUP = re.compile(r"^(\S+) (\S+)( mismatch)?: (.*)$")

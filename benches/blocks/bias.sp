@@ -55,7 +55,9 @@ set supply90 = "$&supply90"
 echo "bias: power-up transients"
 save v(vfast) v(vslow) i(v.xfast.vout) i(v.xslow.vout) i(v.xleak.vout) i(v.xfast.vcell) i(v.xfast.vrep)
 save @n.xfast.xdut.xmst.nsg13_lv_nmos[ids] @n.xfast.xdut.xms1.nsg13_lv_nmos[ids]
-tran 0.1u 1.3m 0 1u
+* Cap the step at 0.1 us, because with ss transistors and bcs passives the fast ramp stops
+* on timestep too small at the default step
+tran 0.1u 1.3m 0 0.1u
 
 * Time 90 % supply to 90 % IBIAS
 meas tran fast_t90 when v(vfast)=$supply90 rise=1

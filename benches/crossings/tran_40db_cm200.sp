@@ -47,6 +47,10 @@ let cm_cos = mean(v(out)*cos(w50*time))
 let cm_50hz_mv = 2e3*sqrt(cm_sin^2 + cm_cos^2)
 echo "cm_50hz_mv = $&cm_50hz_mv"
 
+* common-mode rejection at this level, against the 100 Hz gain
+let cmrr_db = gain + 20*log10(0.2e3/cm_50hz_mv)
+echo "cmrr_db = $&cmrr_db"
+
 let w150 = 2*pi*150
 let h3_sin = mean(v(out)*sin(w150*time))
 let h3_cos = mean(v(out)*cos(w150*time))

@@ -48,4 +48,6 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 **Replica current off by narrow-width effect.** The PBIAS replica (0.5 um wide) read 63 nA at tt against 5 um mirror fingers. The bias mirror uses 0.5 um fingers, and the replica reads 50 nA.
 
+**Bias bench at ss with bcs passives.** In the crossing runs the bias block bench stopped with timestep too small at 3.7 us of the 10 us supply ramp, with ss transistors and bcs passives. The bias itself starts, which a run with a smaller step showed. The bench now caps the step at 0.1 us.
+
 **Stalled gm/ID sweep.** The first sweep used abstol=1e-16 and vntol=1e-10, fell back to gmin and source stepping and wrote truncated tables. The sweep sets only reltol=1e-7.
