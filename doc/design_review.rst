@@ -209,9 +209,13 @@ Findings on the first circuit
      - 0.2 V peak of 50 Hz common mode at ss_cold drops the tail node below the tail's
        saturation voltage.
      - Degrades CMRR and linearity at ss_cold
-     - Not fixed by the V1 repair, which left the tail as it was. The case is in the
-       crossing record with its figures.
-     - ``make crossings`` (doc/crossings.md)
+     - The V1 repair left the tail as it was, and the tail still dips to 0.090 V at ss_cold
+       (73 mV on the first circuit). The output no longer shows it: 0.29 mV of 50 Hz and 0.12 mV of
+       third harmonic at OUT on the extracted core, against 16 mV and 2.7 mV on the first
+       circuit, because the common-mode current now nulls at N1. The case became two
+       project rows, and the dip is listed in signoff/pending.
+     - ``function_40db_cm200`` and ``cmrr_50hz_cm200`` at every corner; ``make crossings``
+       (doc/crossings.md)
 
 Findings on the plan for the drawn core and the model
 -----------------------------------------------------

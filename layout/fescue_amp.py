@@ -29,25 +29,11 @@ TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
 CUT = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
 PAD = {1: 0.39, 2: 0.39, 3: 0.39, 4: 0.39, 5: 1.0, 6: 2.0}
 
-# Stage 1 frame and pins, from layout/stage1.py (the values below stand in while it is missing)
-STAGE1_FILE = os.path.join(HERE, "stage1.py")
-if os.path.exists(STAGE1_FILE):
-    import stage1  # noqa: E402
-    STAGE1_SIZE = (stage1.WIDTH, stage1.HEIGHT)
-    RAIL = stage1.RAIL
-    STAGE1_PINS = dict(stage1.PINS)
-else:
-    stage1 = None
-    STAGE1_SIZE = (300.0, 220.0)
-    RAIL = 3.0
-    STAGE1_PINS = {
-        "N1": ("Metal3", (299.0, 110.7, 300.0, 111.3)),
-        "NB": ("Metal3", (299.0, 106.7, 300.0, 107.3)),
-        "PB": ("Metal3", (299.0, 102.7, 300.0, 103.3)),
-        "PCAS": ("Metal3", (299.0, 98.5, 300.0, 99.1)),
-        "INP": ("Metal2", (0.0, 42.3, 1.0, 42.9)),
-        "INN": ("Metal2", (0.0, 43.5, 1.0, 44.1)),
-    }
+# Stage 1 frame and pins, from layout/stage1.py
+import stage1  # noqa: E402
+STAGE1_SIZE = (stage1.WIDTH, stage1.HEIGHT)
+RAIL = stage1.RAIL
+STAGE1_PINS = dict(stage1.PINS)
 STAGE1_NETS = {"N1": "N1", "NB": "IBIAS", "PB": "PB", "PCAS": "PCAS"}
 METAL_NAMES = {"Metal1": 1, "Metal2": 2, "Metal3": 3}
 
@@ -238,7 +224,7 @@ def mos_row(cell, row, rail_y, side, rail, rail_edge):
 
 def stage1_cell(placeholder):
     """Stage 1 as drawn, or an empty frame with its pins."""
-    if stage1 and not placeholder:
+    if not placeholder:
         print("fescue_amp: stage 1 from layout/stage1.py", flush=True)
         return stage1.draw_stage1(), ["INP", "INN"]
 
@@ -377,7 +363,7 @@ def main():
     top = gdstk.Cell("fescue_amp")
 
     # place stage 1 at the origin
-    block, labelled = stage1_cell(args.placeholder or not stage1)
+    block, labelled = stage1_cell(args.placeholder)
     top.add(gdstk.Reference(block, (0, 0)))
     for name in labelled:
         metal, corners = STAGE1_PINS[name]

@@ -232,9 +232,13 @@ def main():
 
 def write(runs, corners_of, every, errors, failed, verdicts, corners_used, head, changed, inputs, minutes):
     said = {run["netlists"] for run in runs.values()}
-    source = ("every figure comes from the schematic netlists, as the closing line of signoff says for each bench"
-              if all(line.startswith("Schematic of ") for line in said)
-              else "some figures come from other netlists than the schematics, as the closing lines of signoff say")
+    if not all(line.startswith("Schematic of ") for line in said):
+        source = "some figures come from other netlists than the schematics, as the closing lines of signoff say"
+    elif any("fescue_amp" in line for line in said):
+        source = "every figure comes from the schematic netlists, as the closing line of signoff says for each bench"
+    else:
+        source = ("the closing line of signoff names the blocks simulated from their schematic netlists, and never "
+                  "the amplifier core fescue_amp, which is simulated from its extracted layout")
     lines = [
         "# Crossing runs",
         "",

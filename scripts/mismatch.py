@@ -20,9 +20,12 @@ def number(value):
 
 def netlist_sentence(results):
     said = [result["netlists"] for result in results.values()]
-    if all(line.startswith("Schematic of ") for line in said):
+    if not all(line.startswith("Schematic of ") for line in said):
+        return "Some figures come from other netlists than the schematics, as the closing line of signoff shows for each bench:"
+    if any("fescue_amp" in line.split(";")[0] for line in said):
         return "Every figure comes from the schematic netlists, as the closing line of signoff shows for each bench:"
-    return "Some figures come from other netlists than the schematics, as the closing line of signoff shows for each bench:"
+    return ("The closing line of signoff names, for each bench, the blocks simulated from their schematic netlists. "
+            "It never names the amplifier core fescue_amp, which is simulated from its extracted layout:")
 
 
 def write(results, head, changed, inputs, minutes):

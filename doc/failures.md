@@ -42,6 +42,10 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 ## Benches
 
+**Probes lost in the extraction.** Once the channel simulated the extracted core, `open_loop` and `op_point` stopped, because they probed `@n.xdut.xs23.xm11` and `v(xdut.xa.xs1.tail)`, and `startup` read IBIAS at the core's XMB0. Extraction renumbers the devices and names inner nets as `xs1_tail`. The benches now read the tail as `xs1_tail`, IBIAS at the output pair of the bias block, which stays schematic, and no longer print the stage-2 transconductances.
+
+**Electrode step on the extracted core.** In the crossing runs a 300 mV electrode step recovered by a 1 ms SETTLE pulse left OUT 13.1 mV from its rest level at tt (7.2 mV on the schematic). While SETTLE is high the input capacitors recharge through the electrode's 51 kOhm and 47 nF, and after the virtual grounds are released that capacitor gives its charge back with a 2.4 ms time constant, which reaches OUT through the input array. A 10 ms pulse left 8.5 mV. The case is listed as unmet.
+
 **Supply in a control block.** The first start-up bench used {vdd} inside .control, where ngspice does not substitute it. It reads the steady supply's node voltage instead.
 
 **Start-up not exercised.** In the bias block bench the loop started on device leakage during both supply ramps, so the ramps alone did not show that the start-up device works. A case with a 20 nA sink on the NMOS gate node holds the loop off without the start-up device at tt and ss_cold, and starts with it.
