@@ -179,8 +179,8 @@ Findings on the first circuit
        instance, through the gate capacitance at the virtual grounds. Each side is now
        twelve units, which halves that part.
      - ``cmrr_50hz_samples`` (every sample at least 50 dB) and ``cm_ratio_3sigma``
-       (3 sigma of k at most 3.2e-3), 20 samples at every corner: 66.6 dB lowest, sigma of
-       k 2.2e-4 to 2.3e-4
+       (3 sigma of k at most 3.2e-3), 20 samples at every corner: 66.6 dB lowest on the
+       schematic, 75.3 dB lowest on the extracted core, sigma of k 6.7e-5 to 8.6e-5 there
    * - V2
      - 5 of 20 mismatch samples of a 40 dB small-signal deck at ss_cold found no operating
        point.
@@ -240,7 +240,9 @@ Findings on the plan for the drawn core and the model
      - The CMRR budget rested on the nominal figure, while the random part sets the 1 % point.
      - Blocks cmrr_50hz at tt
      - Budget k as its systematic part plus 2.33 sigma, at most 1e-3 at every corner. After
-       V1 this is 5.2e-4 at tt, 5.5e-4 at ss_cold and 5.3e-4 at ff_hot on the schematic.
+       V1 this is 5.2e-4 at tt, 5.5e-4 at ss_cold and 5.3e-4 at ff_hot on the schematic, and
+       1.8e-4, 2.1e-4 and 1.7e-4 on the extracted core (doc/mismatch.md, with nominal k of
+       7e-6, -1.4e-5 and 1.1e-5), where each finger of the pair is its own device.
      - ``cm_ratio_3sigma`` and ``cmrr_50hz_samples``
    * - W3
      - One 80 um square of MIM for Cc breaks MIM.g (5625 um2 at most).

@@ -55,33 +55,51 @@ The core is 371 um by 168 um. signoff/fescue_amp.toml holds it to the kit's DRC 
 
 ## Results
 
-The table is the specification table that signoff wrote in the whole run `signoff run signoff/fescue.toml` on commit 986b4e3 (2026-12-25), at tt, ss_cold and ff_hot with 20 mismatch samples a corner for the phase-margin row. Every figure comes from the schematic netlists with the kit's cparasitic wire estimates, since no block is drawn or extracted yet. The last five rows are the project's own. The CMRR and model rows wait for the model bench.
+The tables are the specification tables that signoff wrote in the whole runs of `make signoff` (`signoff run signoff/fescue.toml` and `signoff run signoff/fescue_amp.toml`) on commit 14ad9d2, at tt, ss_cold and ff_hot, with 20 mismatch samples a corner for the rows that say so. In the channel every block but the amplifier core is simulated from its schematic netlist, and the core from its extracted layout (the kit's KLayout-drawn devices extracted by Magic with wiring capacitance). signoff's status column says "on the schematic" for every channel row, because the channel holds schematic blocks. The last nine rows of the first table are the project's own. The CMRR and model rows wait for the model bench.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.912 | dB | ff_hot | 39.912 | 39.925 | met on the schematic |
-| Gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.988 | dB | ss_cold | 19.988 | 19.993 | met on the schematic |
-| Lower -3 dB corner, 40 dB range | at most 1 | 0.27168 | Hz | ff_hot | 0.0010495 | 0.27168 | met on the schematic |
-| Upper -3 dB corner, 40 dB range | at least 5000 | 16569 | Hz | ss_cold | 16569 | 28125 | met on the schematic |
-| Open-loop DC gain | at least 85 | 107.44 | dB | ss_cold | 107.44 | 108.63 | met on the schematic |
-| Phase margin, 20 dB range, 2 pF load | at least 50 | 86.521 | deg | ss_cold | 86.521 | 87.406 | met on the schematic |
-| Phase margin, 20 dB range, 2 pF load, every mismatch sample | at least 50 | 86.058 | deg | ss_cold sample 18 | 86.058 | 87.521 | met on the schematic |
-| Input-referred noise, 1 Hz to 1 kHz, 40 dB range | at most 5 | 4.5064 | uVrms | ff_hot | 4.0813 | 4.5064 | met on the schematic |
-| Input-referred noise, 1 Hz to 1 kHz, 40 dB range (stretch) | at most 3 | 4.5064 | uVrms | ff_hot | 4.0813 | 4.5064 | missed on the schematic (stretch) |
-| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples | at least 50 |  | dB |  |  |  | not measured |
-| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples (stretch) | at least 60 |  | dB |  |  |  | not measured (stretch) |
-| Supply current | at most 50 | 34.833 | uA | tt | 34.833 | 34.833 | met on the schematic |
-| Transient gain at 100 Hz, 40 dB range, typical | at least 39.7, at most 40.3 | 39.894 | dB | tt | 39.894 | 39.894 | met on the schematic |
-| Transient gain at 100 Hz, 20 dB range, typical | at least 19.8, at most 20.2 | 19.988 | dB | tt | 19.988 | 19.988 | met on the schematic |
-| Transient gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.858 | dB | ff_hot | 39.858 | 39.9 | met on the schematic |
-| Transient gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.985 | dB | ff_hot | 19.985 | 19.988 | met on the schematic |
-| Bias start-up time after the supply ramp | at most 100 | 0.95915 | us | ss_cold | 0 | 0.95915 | met on the schematic |
-| Model noise against transistor .noise, 1 Hz to 1 kHz, 40 dB range | at most 1 |  | dB |  |  |  | not measured |
-| Phase margin with SETTLE high, 40 dB range selected, 2 pF load | at least 50 | 80.049 | deg | ff_hot | 80.049 | 80.434 | met on the schematic |
-| Phase margin with SETTLE high, 20 dB range selected, 2 pF load | at least 50 | 80.049 | deg | ff_hot | 80.049 | 80.434 | met on the schematic |
-| First-stage output N1, one Vgs of the stage-2 and feedforward NMOS | at least 0.3 | 0.44753 | V | ff_hot | 0.44753 | 0.5529 | met on the schematic |
-| Input-pair tail node, headroom of the tail source | at least 0.1 | 0.22977 | V | ss_cold | 0.22977 | 0.3314 | met on the schematic |
-| OUT within 10 mV of its operating point after a 1 ms SETTLE pulse, from SETTLE falling | at most 5000 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.914 | dB | ff_hot | 39.914 | 39.929 | met | extracted core in the schematic channel |
+| Gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.989 | dB | ff_hot | 19.989 | 19.99 | met | extracted core in the schematic channel |
+| Lower -3 dB corner, 40 dB range | at most 1 | 0.27137 | Hz | ff_hot | 0.0010417 | 0.27137 | met | extracted core in the schematic channel |
+| Upper -3 dB corner, 40 dB range | at least 5000 | 15102 | Hz | ss_cold | 15102 | 25105 | met | extracted core in the schematic channel |
+| Open-loop DC gain | at least 85 | 113.11 | dB | ss_cold | 113.11 | 115.32 | met | extracted core in the schematic channel |
+| Phase margin, 20 dB range, 2 pF load | at least 50 | 82.196 | deg | ff_hot | 82.196 | 83.723 | met | extracted core in the schematic channel |
+| Phase margin, 20 dB range, 2 pF load, every mismatch sample | at least 50 | 81.817 | deg | ff_hot sample 5 | 81.817 | 83.939 | met | extracted core in the schematic channel |
+| Input-referred noise, 1 Hz to 1 kHz, 40 dB range | at most 5 | 2.9327 | uVrms | ff_hot | 2.6742 | 2.9327 | met | extracted core in the schematic channel |
+| Input-referred noise, 1 Hz to 1 kHz, 40 dB range (stretch) | at most 3 | 2.9327 | uVrms | ff_hot | 2.6742 | 2.9327 | met (stretch) | extracted core in the schematic channel |
+| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples | at least 50 |  | dB |  |  |  | not measured | model, not built |
+| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples (stretch) | at least 60 |  | dB |  |  |  | not measured (stretch) | model, not built |
+| Supply current | at most 50 | 35.697 | uA | tt | 35.697 | 35.697 | met | extracted core in the schematic channel |
+| Transient gain at 100 Hz, 40 dB range, typical | at least 39.7, at most 40.3 | 39.895 | dB | tt | 39.895 | 39.895 | met | extracted core in the schematic channel |
+| Transient gain at 100 Hz, 20 dB range, typical | at least 19.8, at most 20.2 | 19.989 | dB | tt | 19.989 | 19.989 | met | extracted core in the schematic channel |
+| Transient gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.859 | dB | ff_hot | 39.859 | 39.904 | met | extracted core in the schematic channel |
+| Transient gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.986 | dB | ff_hot | 19.986 | 19.99 | met | extracted core in the schematic channel |
+| Bias start-up time after the supply ramp | at most 100 | 0.86005 | us | ss_cold | 0 | 0.86005 | met | extracted core in the schematic channel |
+| Model noise against transistor .noise, 1 Hz to 1 kHz, 40 dB range | at most 1 |  | dB |  |  |  | not measured | model, not built |
+| Phase margin with SETTLE high, 40 dB range selected, 2 pF load | at least 50 | 74.135 | deg | ff_hot | 74.135 | 76.624 | met | extracted core in the schematic channel |
+| Phase margin with SETTLE high, 20 dB range selected, 2 pF load | at least 50 | 74.135 | deg | ff_hot | 74.135 | 76.624 | met | extracted core in the schematic channel |
+| First-stage output N1, one Vgs of the stage-2 and feedforward NMOS | at least 0.3 | 0.41671 | V | tt | 0.41671 | 0.42519 | met | extracted core in the schematic channel |
+| Input-pair tail node, headroom of the tail source | at least 0.1 | 0.23896 | V | ss_cold | 0.23896 | 0.34321 | met | extracted core in the schematic channel |
+| OUT within 10 mV of its operating point after a 1 ms SETTLE pulse, from SETTLE falling | at most 5000 | 0 | us | tt | 0 | 0 | met | extracted core in the schematic channel |
+| CMRR at 50 Hz, 40 dB range, every mismatch sample | at least 50 | 75.285 | dB | ss_cold sample 11 | 75.285 | 116.17 | met | extracted core in the schematic channel |
+| Common-mode to differential ratio k at 50 Hz, 3 sigma of 20 mismatch samples | at most 0.0032 | 0.00023687 |  | ss_cold, 3sigma of 20 samples | -0.0002796 | 0.00023687 | met | extracted core in the schematic channel |
+| Transient gain at 100 Hz, 40 dB range, with 0.2 V peak of 50 Hz common mode | at least 39.7, at most 40.3 | 39.843 | dB | ff_hot | 39.843 | 39.904 | met | extracted core in the schematic channel |
+| CMRR at 50 Hz with 0.2 V peak of common mode, 40 dB range, from the transient | at least 50 | 87.425 | dB | ff_hot | 87.425 | 100.54 | met | extracted core in the schematic channel |
+
+The drawn core alone, in signoff/fescue_amp.toml, passes the kit's DRC deck and LVS against its schematic, and signs off (SIGNOFF PASS). Its rows are the locked open-loop gain and the project's own rule figures. A space figure of 6 um (M1.f) or 20 um (TM2.bR) is the rule script's search distance, because the core has no qualifying pair of lines.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Open-loop DC gain of the amplifier core with its channel load | at least 85 | 113.52 | dB | ss_cold | 113.52 | 114.73 | met | extracted core |
+| Largest distance from N+ Activ outside NWell to a substrate tie (LU.b) | at most 20 | 10.3 | um | tt | 10.3 | 10.3 | met | drawn core, measured by layout/rules.py |
+| Space beside a Metal1 line wider than 0.3 um, run above 1 um (M1.e) | at least 0.22 | 0.4 | um | tt | 0.4 | 0.4 | met | drawn core, measured by layout/rules.py |
+| Space beside a Metal1 line wider than 10 um, run above 10 um (M1.f) | at least 0.6 | 6 | um | tt | 6 | 6 | met | drawn core, measured by layout/rules.py |
+| Space beside a Metal2 to Metal5 line wider than 0.39 um, run above 1 um (Mn.e) | at least 0.24 | 0.3 | um | tt | 0.3 | 0.3 | met | drawn core, measured by layout/rules.py |
+| Space beside a Metal2 to Metal5 line wider than 10 um, run above 10 um (Mn.f) | at least 0.6 | 1.2 | um | tt | 1.2 | 1.2 | met | drawn core, measured by layout/rules.py |
+| Space beside a TopMetal2 line wider than 5 um, run above 50 um (TM2.bR) | at least 5 | 20 | um | tt | 20 | 20 | met | drawn core, measured by layout/rules.py |
+
+Records outside CI: doc/mismatch.md (20 samples of the main benches at every corner, `make mismatch`) and doc/crossings.md (block benches at the crossing corners and the channel cases, `make crossings`), both on the extracted core.
 
 ## Use
 
