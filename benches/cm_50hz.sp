@@ -20,12 +20,7 @@ Xdut vdd 0 inp inn vref range settle out fescue_channel
 Cadc out 0 2p
 
 * DC hold of the virtual grounds
-* The pseudo-resistors carry femtoampere currents below the model's current resolution at
-* ss_cold, so with mismatch some samples find no operating point. An inductor across each
-* one holds its zero-current point. It is noiseless, and at 1 uHz its admittance is still
-* far below the pseudo-resistor's.
-Lholdp xdut.vcmp xdut.xp 1e20
-Lholdn xdut.vcmn xdut.xn 1e20
+.include benches/hold.inc
 
 .control
 * refuse an operating point that left OUT away from VREF, such as a transient fallback

@@ -8,6 +8,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells  # noqa: E402
+from draw import ACTIV, CONT, GATPOLY, METAL, METAL_NAMES, NWELL, PIN, PSD, THICK_GATE_OX, box, port, via  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "fescue_stage1.gds")
@@ -26,18 +27,6 @@ PINS = {
     "PB": ("Metal3", (234.0, 102.7, 235.0, 103.3)),
     "PCAS": ("Metal3", (234.0, 98.5, 235.0, 99.1)),
 }
-
-# Kit layers
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-TGO = (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
-VIA = {1: (19, 0), 2: (29, 0)}
-PIN_LAYER = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
-PIN, TEXT = 2, 25
 
 # Devices
 DEVICES = {
@@ -59,8 +48,7 @@ POLY_BAR = 0.6
 TRACK = 0.4
 CONT_SIZE = 0.16
 CONT_PITCH = 1.0
-VIA_SIZE = 0.19
-PAD = 0.4
+STUB = 0.4
 PLATE = 9.0
 
 # Pair block
@@ -119,7 +107,7 @@ def device(key):
             (a, b), (c, d) = p.bounding_box()
             if (p.layer, p.datatype) == METAL[1] and round(d - b, 3) == height:
                 strips.add((round(a, 3), round(c, 3)))
-            if (p.layer, p.datatype) == POLY:
+            if (p.layer, p.datatype) == GATPOLY:
                 gates.add((round(a, 3), round(c, 3)))
         _devices[key] = {"cell": cell, "width": round(x1 - x0, 3), "height": height,
                          "strips": sorted(strips), "gates": sorted(gates)}
@@ -129,21 +117,7 @@ def device(key):
 def strip_pins(cell):
     # Drop the PCell's own texts and pin shapes, so that only the cell's pins name nets
     cell.remove(*cell.labels)
-    cell.remove(*[p for p in cell.polygons if p.datatype == PIN])
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def via(cell, x, y, lower, upper):
-    """Via stack at (x, y) from metal LOWER up to metal UPPER"""
-    h = PAD / 2
-    for level in range(lower, upper + 1):
-        rect(cell, METAL[level], x - h, y - h, x + h, y + h)
-    for level in range(lower, upper):
-        rect(cell, VIA[level], x - VIA_SIZE / 2, y - VIA_SIZE / 2, x + VIA_SIZE / 2, y + VIA_SIZE / 2)
+    cell.remove(*[p for p in cell.polygons if p.datatype == PIN[1][1]])
 
 
 def contacts(cell, x0, x1, y):
@@ -152,7 +126,7 @@ def contacts(cell, x0, x1, y):
     start = (x0 + x1) / 2 - (count - 1) * CONT_PITCH / 2
     for k in range(count):
         x = start + k * CONT_PITCH
-        rect(cell, CONT, x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
+        box(cell, CONT, x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
 
 
 def mos(cell, key, x, y, flip=False, pad=BAR, drop=0.0):
@@ -165,28 +139,28 @@ def mos(cell, key, x, y, flip=False, pad=BAR, drop=0.0):
     h = dev["height"]
     cell.add(gdstk.Reference(dev["cell"], (x, y + h) if flip else (x, y), x_reflection=flip))
 
-    def box(layer, a, v0, b, v1):
+    def shape(layer, a, v0, b, v1):
         y0, y1 = (y + h - v1, y + h - v0) if flip else (y + v0, y + v1)
         if layer:
-            rect(cell, layer, x + a, y0, x + b, y1)
+            box(cell, layer, x + a, y0, x + b, y1)
         return (x + a, y0, x + b, y1)
 
     strips, gates = dev["strips"], dev["gates"]
     left, right = strips[0][0], strips[-1][1]
-    ends_bar = box(METAL[1], left, -BAR_GAP - BAR, right, -BAR_GAP)
-    middle_pad = box(METAL[1], left, h + BAR_GAP, right, h + BAR_GAP + pad)
+    ends_bar = shape(METAL[1], left, -BAR_GAP - BAR, right, -BAR_GAP)
+    middle_pad = shape(METAL[1], left, h + BAR_GAP, right, h + BAR_GAP + pad)
     for k, (a, b) in enumerate(strips):
         if k % 2 == 0:
-            box(METAL[1], a, -BAR_GAP - BAR, b, 0)
+            shape(METAL[1], a, -BAR_GAP - BAR, b, 0)
         else:
-            box(METAL[1], a, h, b, h + BAR_GAP + pad)
+            shape(METAL[1], a, h, b, h + BAR_GAP + pad)
 
     top = -BAR_GAP - BAR - POLY_GAP
     for a, b in gates:
-        box(POLY, a, top - POLY_BAR, b, 0)
-    box(POLY, gates[0][0], top - POLY_BAR, gates[-1][1], top)
-    gate = box(METAL[1], gates[0][0], top - POLY_BAR - drop, gates[-1][1], top)
-    bar = box(None, gates[0][0], top - POLY_BAR, gates[-1][1], top)
+        shape(GATPOLY, a, top - POLY_BAR, b, 0)
+    shape(GATPOLY, gates[0][0], top - POLY_BAR, gates[-1][1], top)
+    gate = shape(METAL[1], gates[0][0], top - POLY_BAR - drop, gates[-1][1], top)
+    bar = shape(None, gates[0][0], top - POLY_BAR, gates[-1][1], top)
     contacts(cell, bar[0], bar[2], (bar[1] + bar[3]) / 2)
     return {"ends": ends_bar, "middle": middle_pad, "gate": gate}
 
@@ -196,7 +170,7 @@ def dummy(cell, key, x, y, y0, y1):
     dev = device(key)
     mos(cell, key, x, y)
     x0 = x + dev["strips"][0][0]
-    rect(cell, METAL[1], x0, y0, min(x + dev["strips"][-1][1], x0 + PLATE), y1)
+    box(cell, METAL[1], x0, y0, min(x + dev["strips"][-1][1], x0 + PLATE), y1)
 
 
 def tap(cell, kind, x0, x1, y):
@@ -208,27 +182,24 @@ def tap(cell, kind, x0, x1, y):
         strip_pins(strap)
         _devices[name] = {"cell": strap}
     cell.add(gdstk.Reference(_devices[name]["cell"], (x0, y)))
-    rect(cell, METAL[1], x0, y + 0.08, x1, y + TAP - 0.08)
+    box(cell, METAL[1], x0, y + 0.08, x1, y + TAP - 0.08)
 
 
-def centre(box):
-    return (box[1] + box[3]) / 2
+def centre(corners):
+    return (corners[1] + corners[3]) / 2
 
 
 def to_pin(cell, name, x, y):
     """Metal3 from (x, y) to the pin NAME on the right edge"""
     x0, y0, x1, y1 = PINS[name][1]
     h = (y1 - y0) / 2
-    rect(cell, METAL[3], x - PAD / 2, min(y, y0 + h) - h, x + PAD / 2, max(y, y0 + h) + h)
-    rect(cell, METAL[3], x - PAD / 2, y0, x1, y1)
+    box(cell, METAL[3], x - STUB / 2, min(y, y0 + h) - h, x + STUB / 2, max(y, y0 + h) + h)
+    box(cell, METAL[3], x - STUB / 2, y0, x1, y1)
 
 
 def pin(cell, name):
-    metal, (x0, y0, x1, y1) = PINS[name]
-    layer = PIN_LAYER[metal]
-    rect(cell, (layer, 0), x0, y0, x1, y1)
-    rect(cell, (layer, PIN), x0, y0, x1, y1)
-    cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=TEXT))
+    metal, corners = PINS[name]
+    port(cell, name, METAL_NAMES[metal], *corners)
 
 
 def pair_centre():
@@ -254,7 +225,7 @@ def draw_pair(cell):
     for k in range(len(PAIR_ROWS) + 1):
         y = PAIR_TAPS_Y + k * ROW_PITCH
         tap(cell, "ptap1", tap_x0, tap_x1, y)
-        rect(cell, METAL[2], tap_x0, y + 0.2, tap_x1, y + TAP - 0.2)
+        box(cell, METAL[2], tap_x0, y + 0.2, tap_x1, y + TAP - 0.2)
         for j in range(int((tap_x1 - tap_x0 - 2 * VSS_LINE - 4.0) // 10) + 1):
             via(cell, tap_x0 + VSS_LINE + 2.0 + 10 * j, y + TAP / 2, 1, 2)
 
@@ -272,7 +243,7 @@ def draw_pair(cell):
         # units
         for k, side in enumerate(order):
             x = PAIR_X + k * PAIR_PITCH
-            bars = mos(cell, "pair", x, y, pad=PAIR_DRAIN_PAD, drop=PAIR_GATE_DROP)
+            mos(cell, "pair", x, y, pad=PAIR_DRAIN_PAD, drop=PAIR_GATE_DROP)
             gate_net, drain_net = ("INN", "F1") if side == "A" else ("INP", "F2")
             for dx in UNIT_VIAS:
                 via(cell, x + dx, tracks[gate_net] + TRACK / 2, 1, 2)
@@ -280,44 +251,44 @@ def draw_pair(cell):
 
         # tail bar along the row
         ends = unit["strips"]
-        rect(cell, METAL[1], PAIR_X + ends[0][0], y - BAR_GAP - BAR,
+        box(cell, METAL[1], PAIR_X + ends[0][0], y - BAR_GAP - BAR,
              right - gap - unit["width"] + ends[-2][1], y - BAR_GAP)
         via(cell, xc, y - BAR_GAP - BAR / 2, 1, 3)
 
         # dummies at the row ends
         y0, y1 = y - BAR_GAP - BAR - POLY_GAP - POLY_BAR, y + unit["height"] + BAR_GAP + BAR
         dummy(cell, "pair_dummy", left_x, y, y0, y1)
-        rect(cell, METAL[1], vss_lines[0][1] - 0.1, y0, left_x + spare["strips"][0][0] + 0.1, y1)
+        box(cell, METAL[1], vss_lines[0][1] - 0.1, y0, left_x + spare["strips"][0][0] + 0.1, y1)
         dummy(cell, "pair_dummy", right_x, y, y0, y1)
-        rect(cell, METAL[1], right_x + spare["strips"][-1][1] - 0.1, y0, vss_lines[1][0] + 0.1, y1)
+        box(cell, METAL[1], right_x + spare["strips"][-1][1] - 0.1, y0, vss_lines[1][0] + 0.1, y1)
 
         # gate and drain tracks
         for net in ("INN", "INP"):
-            rect(cell, METAL[2], GATE_SPINES["INP"], tracks[net], right, tracks[net] + TRACK)
+            box(cell, METAL[2], GATE_SPINES["INP"], tracks[net], right, tracks[net] + TRACK)
             via(cell, GATE_SPINES[net] + SPINE / 2, tracks[net] + TRACK / 2, 2, 3)
         for net, dx in (("F1", -F_OFFSET), ("F2", F_OFFSET)):
-            rect(cell, METAL[2], PAIR_X, tracks[net], right, tracks[net] + TRACK)
+            box(cell, METAL[2], PAIR_X, tracks[net], right, tracks[net] + TRACK)
             via(cell, xc + dx, tracks[net] + TRACK / 2, 2, 3)
         rows.append({"y": y, "tracks": tracks})
 
     # VSS lines joining taps and dummies
     top = PAIR_TAPS_Y + len(PAIR_ROWS) * ROW_PITCH + TAP
     for x0, x1 in vss_lines:
-        rect(cell, METAL[1], x0, PAIR_TAPS_Y, x1, top)
-        rect(cell, METAL[2], x0, 0, x1, PAIR_TAPS_Y + TAP)
+        box(cell, METAL[1], x0, PAIR_TAPS_Y, x1, top)
+        box(cell, METAL[2], x0, 0, x1, PAIR_TAPS_Y + TAP)
         for dx in (0.5, 1.5):
             via(cell, x0 + dx, PAIR_TAPS_Y + TAP / 2, 1, 2)
 
     # thick oxide over the whole block
-    rect(cell, TGO, tap_x0 - 0.3, PAIR_TAPS_Y - 0.3, tap_x1 + 0.3, top + 0.3)
+    box(cell, THICK_GATE_OX, tap_x0 - 0.3, PAIR_TAPS_Y - 0.3, tap_x1 + 0.3, top + 0.3)
 
     # gate spines and input pins
     low = min(PINS["INP"][1][1], PINS["INN"][1][1])
     high = max(rows[-1]["tracks"]["INN"], rows[-1]["tracks"]["INP"]) + TRACK
     for net, x in GATE_SPINES.items():
         pin_y0, pin_y1 = PINS[net][1][1], PINS[net][1][3]
-        rect(cell, METAL[3], x, low, x + SPINE, high)
-        rect(cell, METAL[2], 0, pin_y0, x + SPINE, pin_y1)
+        box(cell, METAL[3], x, low, x + SPINE, high)
+        box(cell, METAL[2], 0, pin_y0, x + SPINE, pin_y1)
         via(cell, x + SPINE / 2, (pin_y0 + pin_y1) / 2, 2, 3)
     return rows
 
@@ -330,15 +301,15 @@ def draw_tail(cell, rows):
 
     # source to the rail
     x0, y0, x1, y1 = bars["ends"]
-    rect(cell, METAL[1], x0 - 1.5, y0, x0, y1)
-    rect(cell, METAL[1], x0 - 1.5, 0, x0 - 0.6, y1)
+    box(cell, METAL[1], x0 - 1.5, y0, x0, y1)
+    box(cell, METAL[1], x0 - 1.5, 0, x0 - 0.6, y1)
 
     # gate to the NB pin
     x0, y0, x1, y1 = bars["gate"]
-    rect(cell, METAL[1], x1, y0, NB_X + SPINE, y1)
+    box(cell, METAL[1], x1, y0, NB_X + SPINE, y1)
     via(cell, NB_X + SPINE / 2, (y0 + y1) / 2, 1, 2)
     nb = centre(PINS["NB"][1])
-    rect(cell, METAL[2], NB_X, (y0 + y1) / 2 - PAD / 2, NB_X + SPINE, nb + PAD / 2)
+    box(cell, METAL[2], NB_X, (y0 + y1) / 2 - STUB / 2, NB_X + SPINE, nb + STUB / 2)
     via(cell, NB_X + SPINE / 2, nb, 2, 3)
     to_pin(cell, "NB", NB_X + SPINE / 2, nb)
 
@@ -346,7 +317,7 @@ def draw_tail(cell, rows):
     x0, y0, x1, y1 = bars["middle"]
     via(cell, xc, (y0 + y1) / 2, 1, 3)
     top = rows[-1]["y"] - BAR_GAP - BAR / 2
-    rect(cell, METAL[3], xc - TAIL_SPINE / 2, (y0 + y1) / 2, xc + TAIL_SPINE / 2, top + PAD / 2)
+    box(cell, METAL[3], xc - TAIL_SPINE / 2, (y0 + y1) / 2, xc + TAIL_SPINE / 2, top + STUB / 2)
 
 
 def draw_mirror(cell, tap_y):
@@ -362,16 +333,16 @@ def draw_mirror(cell, tap_y):
 
     # S7, S8 and the common gate C1
     for left, right in ((b7b, b7a), (b8a, b8b)):
-        rect(cell, METAL[1], left["ends"][0], left["ends"][1], right["ends"][2], right["ends"][3])
+        box(cell, METAL[1], left["ends"][0], left["ends"][1], right["ends"][2], right["ends"][3])
     g0, g1 = b7b["gate"], b8b["gate"]
-    rect(cell, METAL[1], g0[0], g0[1], g1[2], g1[3])
-    rect(cell, POLY, g0[0], g0[1], g1[2], g1[3])
+    box(cell, METAL[1], g0[0], g0[1], g1[2], g1[3])
+    box(cell, GATPOLY, g0[0], g0[1], g1[2], g1[3])
     pad = b7a["middle"]
-    rect(cell, METAL[1], pad[2], pad[1], xc - 0.3, pad[3])
+    box(cell, METAL[1], pad[2], pad[1], xc - 0.3, pad[3])
     link = xc - 0.65
     via(cell, link, (g0[1] + g0[3]) / 2, 1, 2)
     via(cell, link, (pad[1] + pad[3]) / 2, 1, 2)
-    rect(cell, METAL[2], link - PAD / 2, (g0[1] + g0[3]) / 2, link + PAD / 2, (pad[1] + pad[3]) / 2)
+    box(cell, METAL[2], link - STUB / 2, (g0[1] + g0[3]) / 2, link + STUB / 2, (pad[1] + pad[3]) / 2)
 
     # dummies tied to VSS through the tap below
     pad_top = b7b["middle"][3]
@@ -379,14 +350,14 @@ def draw_mirror(cell, tap_y):
     xr = x8b + width + DEVICE_GAP
     dummy(cell, "mirror_dummy", xl, MIRROR_Y, tap_y + 0.5, pad_top)
     dummy(cell, "mirror_dummy", xr, MIRROR_Y, tap_y + 0.5, pad_top)
-    rect(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, b7b["middle"][1], b7b["middle"][0], pad_top)
-    rect(cell, METAL[1], b8b["middle"][2], b8b["middle"][1], xr + spare["strips"][0][0] + 0.1, pad_top)
+    box(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, b7b["middle"][1], b7b["middle"][0], pad_top)
+    box(cell, METAL[1], b8b["middle"][2], b8b["middle"][1], xr + spare["strips"][0][0] + 0.1, pad_top)
 
     # cascodes, drains down onto the mirror pads
     c5 = mos(cell, "cascode", xc - CENTRE_GAP / 2 - cascode["width"], CASCODE_Y, flip=True)
     c6 = mos(cell, "cascode", xc + CENTRE_GAP / 2, CASCODE_Y, flip=True)
     for upper, lower in ((c5, b7a), (c6, b8a)):
-        rect(cell, METAL[1], upper["middle"][0], lower["middle"][1], upper["middle"][2], upper["middle"][3])
+        box(cell, METAL[1], upper["middle"][0], lower["middle"][1], upper["middle"][2], upper["middle"][3])
     landings = {}
     for net, dx, bars in (("F1", -F_OFFSET, c5), ("F2", F_OFFSET, c6)):
         landings[net] = centre(bars["ends"])
@@ -394,16 +365,16 @@ def draw_mirror(cell, tap_y):
 
     # PCAS out to its pin
     g0, g1 = c5["gate"], c6["gate"]
-    rect(cell, POLY, g0[0], g0[1], g1[2], g1[3])
-    rect(cell, METAL[1], g0[0], g0[1], WIDTH - 1.0, g0[3])
+    box(cell, GATPOLY, g0[0], g0[1], g1[2], g1[3])
+    box(cell, METAL[1], g0[0], g0[1], WIDTH - 1.0, g0[3])
     via(cell, WIDTH - 1.3, centre(g0), 1, 3)
     to_pin(cell, "PCAS", WIDTH - 1.3, centre(g0))
 
     # N1 out to its pin
     n1 = centre(PINS["N1"][1])
     via(cell, xc + F_OFFSET, N1_TRACK + TRACK / 2, 1, 2)
-    rect(cell, METAL[2], xc + F_OFFSET - PAD / 2, N1_TRACK, N1_X + SPINE, N1_TRACK + TRACK)
-    rect(cell, METAL[2], N1_X, N1_TRACK, N1_X + SPINE, n1 + PAD / 2)
+    box(cell, METAL[2], xc + F_OFFSET - STUB / 2, N1_TRACK, N1_X + SPINE, N1_TRACK + TRACK)
+    box(cell, METAL[2], N1_X, N1_TRACK, N1_X + SPINE, n1 + STUB / 2)
     via(cell, N1_X + SPINE / 2, n1, 2, 3)
     to_pin(cell, "N1", N1_X + SPINE / 2, n1)
     return landings
@@ -424,8 +395,8 @@ def draw_sources(cell):
     spine_x = {net: (x + dx if dx > 0 else end + dx) for net, dx in SOURCE_SPINES.items()}
     reach, landings = {}, {}
 
-    def join(net, x_at, box):
-        y = (box[1] + box[3]) / 2
+    def join(net, x_at, bar):
+        y = (bar[1] + bar[3]) / 2
         via(cell, x_at, y, 1, 2)
         low, high = reach.get(net, (y, y))
         reach[net] = (min(low, y), max(high, y))
@@ -436,12 +407,12 @@ def draw_sources(cell):
         bars = mos(cell, "source", x, y)
         mos(cell, "source_dummy", xl, y)
         mos(cell, "source_dummy", xr, y)
-        rect(cell, PSD, xl - 0.18, y - 0.3, xr + spare["width"] + 0.18, y + dev["height"] + 0.3)
-        for net, box in ((ends_net, bars["ends"]), (middle_net, bars["middle"])):
+        box(cell, PSD, xl - 0.18, y - 0.3, xr + spare["width"] + 0.18, y + dev["height"] + 0.3)
+        for net, bar in ((ends_net, bars["ends"]), (middle_net, bars["middle"])):
             if net == "VDD":
-                rect(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, box[1], xr + spare["strips"][0][0] + 0.1, box[3])
+                box(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, bar[1], xr + spare["strips"][0][0] + 0.1, bar[3])
             elif net in spine_x:
-                join(net, spine_x[net], box)
+                join(net, spine_x[net], bar)
         join("PB", spine_x["PB"], bars["gate"])
         if middle_net in ("F1", "F2"):
             landings[middle_net] = centre(bars["middle"])
@@ -454,9 +425,9 @@ def draw_sources(cell):
     middle_tap_y = source_y(SOURCE_TAP_AFTER) + dev["height"] + BAR_GAP + BAR + 0.5
     for dx in (xl, xr):
         plate = dx + spare["strips"][0][0]
-        rect(cell, METAL[1], plate, y0, plate + PLATE, y1)
+        box(cell, METAL[1], plate, y0, plate + PLATE, y1)
         spine = plate + PLATE / 2 + (1.5 if dx == xr else 0)
-        rect(cell, METAL[2], spine - SPINE / 2, tap_y + TAP / 2 - PAD / 2, spine + SPINE / 2, HEIGHT)
+        box(cell, METAL[2], spine - SPINE / 2, tap_y + TAP / 2 - STUB / 2, spine + SPINE / 2, HEIGHT)
         via(cell, spine, tap_y + TAP / 2, 1, 2)
         for k in range(len(SOURCE_ROWS)):
             via(cell, spine, source_y(k) + spare["height"] / 2, 1, 2)
@@ -467,7 +438,7 @@ def draw_sources(cell):
     tap(cell, "ntap1", xl, xr + spare["width"], middle_tap_y)
     tap(cell, "ntap1", xl, xc - 9.0, tap_y)
     tap(cell, "ntap1", xc + 9.0, xr + spare["width"], tap_y)
-    rect(cell, NWELL, xl - 1.0, CASCODE_Y - 0.8, xr + spare["width"] + 1.0, HEIGHT - 0.5)
+    box(cell, NWELL, xl - 1.0, CASCODE_Y - 0.8, xr + spare["width"] + 1.0, HEIGHT - 0.5)
 
     # spines, and PB out to its pin
     pb = centre(PINS["PB"][1])
@@ -475,7 +446,7 @@ def draw_sources(cell):
     reach["PB"] = (min(low, pb), high)
     for net, (low, high) in reach.items():
         sx = spine_x[net]
-        rect(cell, METAL[2], sx - SPINE / 2, low - PAD / 2, sx + SPINE / 2, high + PAD / 2)
+        box(cell, METAL[2], sx - SPINE / 2, low - STUB / 2, sx + SPINE / 2, high + STUB / 2)
     via(cell, spine_x["PB"], pb, 2, 3)
     to_pin(cell, "PB", spine_x["PB"], pb)
     return landings
@@ -485,9 +456,9 @@ def draw_f_lines(cell, rows, *landings):
     """F1 and F2 up the centre line, both as long, so that they load the two sides alike"""
     xc = pair_centre()
     low = min(min(row["tracks"]["F1"], row["tracks"]["F2"]) for row in rows)
-    high = max(y for group in landings for y in group.values()) + PAD / 2
+    high = max(y for group in landings for y in group.values()) + STUB / 2
     for dx in (-F_OFFSET, F_OFFSET):
-        rect(cell, METAL[3], xc + dx - SPINE / 2, low, xc + dx + SPINE / 2, high)
+        box(cell, METAL[3], xc + dx - SPINE / 2, low, xc + dx + SPINE / 2, high)
 
 
 def draw_stage1():
@@ -496,8 +467,8 @@ def draw_stage1():
 
     # supply rails, the VSS one over its tap
     for y in (0, HEIGHT - RAIL):
-        rect(cell, METAL[1], 0, y, WIDTH, y + RAIL)
-        rect(cell, METAL[2], 0, y, WIDTH, y + RAIL)
+        box(cell, METAL[1], 0, y, WIDTH, y + RAIL)
+        box(cell, METAL[2], 0, y, WIDTH, y + RAIL)
         for k in range(int(WIDTH // 2)):
             via(cell, 1.0 + 2 * k, y + 0.5, 1, 2)
             via(cell, 1.0 + 2 * k, y + RAIL - 0.5, 1, 2)
