@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/fescue.toml
 CONFIGS := signoff/fescue.toml signoff/fescue_amp.toml
 
-.PHONY: all sim test pytest signoff pending sizing pair-leakage caparray mismatch crossings gds layout-plot clean
+.PHONY: all sim test pytest signoff pending sizing pair-leakage caparray mismatch crossings datasheet model gds layout-plot clean
 
 all: test
 
@@ -44,6 +44,14 @@ mismatch:
 # Run the crossing corners and channel cases and record them in doc/crossings.md
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# Run the channel model at every corner and print its figures
+model: gds
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+
+# Redraw the datasheet's curves in doc/plots from runs on the extracted core and the model
+datasheet: gds
+	$(PYTHON) scripts/datasheet.py
 
 # Draw the amplifier core into build/gds/fescue_amp.gds
 gds:

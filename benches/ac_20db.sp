@@ -37,6 +37,10 @@ if rest > 0.05
 end
 
 ac dec 20 1u 10meg
+* record the response for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+wrdata response.txt v(out) v(skinp) v(skinn)
 let gain = db(v(out)/(v(skinp)-v(skinn)))
 meas ac gain_100hz_db find gain at=100
 .endc

@@ -59,6 +59,10 @@ let ti = (1 - iload)/iload
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+* record the response for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop
 meas ac f_cross when loop_db=0 fall=last
 meas ac phase_cross find loop_deg at=f_cross
 let pm = 180 + phase_cross

@@ -37,6 +37,11 @@ if rest > 0.05
 end
 
 noise v(out) Vp dec 50 1 1k
+* record the response for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise.txt inoise_spectrum
 setplot noise2
 let vn = inoise_total*1e6
 echo "vn_in_uvrms = $&vn"

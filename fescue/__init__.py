@@ -1,0 +1,1 @@
+# fescue-front channel model

@@ -55,3 +55,15 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 **Bias bench at ss with bcs passives.** In the crossing runs the bias block bench stopped with timestep too small at 3.7 us of the 10 us supply ramp, with ss transistors and bcs passives. The bias itself starts, which a run with a smaller step showed. The bench now caps the step at 0.1 us.
 
 **Stalled gm/ID sweep.** The first sweep used abstol=1e-16 and vntol=1e-10, fell back to gmin and source stepping and wrote truncated tables. The sweep sets only reltol=1e-7.
+
+## Model
+
+**Amplifier noise read in open loop.** The first model bench took the amplifier's input noise from an open-loop deck with the inputs held by ideal sources, and its channel noise read 0.76 dB under the transistor .noise at tt. With the capacitors outside the core at the inputs and the measured Ctot, the open-loop reading was still 0.65 dB under, while a closed-loop deck with the same lumped capacitors agreed with the channel within 0.01 dB. In open loop N1 swings far from its closed-loop state and reaches the gates through the cascodes, the folded nodes and the pair's drain overlap. The model now takes the amplifier's input noise in closed loop with the 20 dB range's feedback and refers it through that loop's noise gain, and it agrees within 0.04 dB at every corner.
+
+**Lumped capacitors counted twice.** The closed-loop deck first read 2.79 uVrms at tt against 2.71 for the channel, because its shunt capacitors repeated the wiring capacitance that the extracted core already holds at INP and INN. The deck now places only the capacitors outside the core.
+
+**Ctot short of the channel's admittance.** The model's Ctot with the pair's gate capacitance from the device's own operating-point capacitances, the tail following half a step, read 4.3 % under the admittance at XN. The admittance itself first read 29.2 pF at XP with OUT held at AC ground, because N1 then swings freely and charges XP through the cascode's source. With N1 held instead, both virtual grounds read 27.9 pF. The pair's drains swing against the gates through the folded nodes, which a device alone with its drain held does not show. The model now measures the core's own input capacitance with N1 held, and agrees within 0.6 % at every corner.
+
+**Gain 0.08 dB above the channel.** The model read 39.996 dB at 100 Hz against 39.922 dB for the transistors at tt. The shifter drives the far end of the XN pseudo-resistor with OUT through its follower, so the pseudo-resistor's own 1.7 fF act as feedback next to the 200 fF unit. The model counts that capacitance, measured in its block run and scaled by the follower's gain, and agrees within 0.005 dB.
+
+**Two simulator traps.** An `ac lin 2` sweep returns one point, so the model's decks sweep three. After several .ac analyses ngspice numbered the first noise plot differently, and `setplot noise1` failed. The decks run their .noise analyses first.
