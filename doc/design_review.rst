@@ -234,8 +234,10 @@ Findings on the plan for the drawn core and the model
        transistors for mismatch would read the nominal common-mode gain.
      - Would pass cmrr_50hz on a figure that the transistors fail
      - The model takes its random part from its own sensitivity runs times the kit's
-       matching, checked against the transistor rows on ``cm_50hz``.
-     - The model is not built yet (signoff/pending)
+       matching, checked against the transistor rows on ``cm_50hz``. Its sigma of k is
+       7.97e-5, 9.18e-5 and 7.16e-5 at tt, ss_cold and ff_hot, against 7.48e-5, 8.61e-5 and
+       6.70e-5 from 20 transistor samples in the same run (``signoff run`` on commit dd32faf).
+     - cmrr_50hz, with ``cmrr_50hz_samples`` and ``cm_ratio_3sigma`` beside it; doc/datasheet.md
    * - W2
      - The CMRR budget rested on the nominal figure, while the random part sets the 1 % point.
      - Blocks cmrr_50hz at tt
@@ -258,8 +260,11 @@ Findings on the plan for the drawn core and the model
      - The pair's gate capacitance is in no capacitor element, so a model that adds up
        netlist capacitors reads the noise gain 9 % low.
      - Biases model_noise_agreement
-     - The model is to measure Ctot as the input admittance at XN of the biased channel.
-     - The model is not built yet (signoff/pending)
+     - The model measures the core's own input capacitance with N1 held at AC ground and adds
+       the capacitor elements outside the core. Its Ctot is tested against the admittance of
+       both virtual grounds of the biased channel, and agrees within 0.3 % to 0.6 %. The pair's
+       gate alone, with its drain held, read 4 % low (doc/failures.md).
+     - ``ctot_agreement`` and model_noise_agreement
 
 Input-pair leakage record
 -------------------------

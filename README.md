@@ -65,7 +65,7 @@ The core is 371 um by 168 um. signoff/fescue_amp.toml holds it to the kit's DRC 
 
 ## Results
 
-The tables are the specification tables that signoff wrote in the whole runs of `make signoff` (`signoff run signoff/fescue.toml` and `signoff run signoff/fescue_amp.toml`) on commit 14ad9d2, at tt, ss_cold and ff_hot, with 20 mismatch samples a corner for the rows that say so. In the channel every block but the amplifier core is simulated from its schematic netlist, and the core from its extracted layout (the kit's KLayout-drawn devices extracted by Magic with wiring capacitance). signoff's status column says "on the schematic" for every channel row, because the channel holds schematic blocks. The last nine rows of the first table are the project's own. The CMRR and model rows wait for the model bench.
+The tables are the specification tables that signoff wrote in the whole runs of `make signoff` (`signoff run signoff/fescue.toml` and `signoff run signoff/fescue_amp.toml`) on commit dd32faf, at tt, ss_cold and ff_hot, with 20 mismatch samples a corner for the rows that say so. Both configurations signed off (SIGNOFF PASS). In the channel every block but the amplifier core is simulated from its schematic netlist, and the core from its extracted layout (the kit's KLayout-drawn devices extracted by Magic with wiring capacitance). signoff's status column says "on the schematic" for every channel row, because the channel holds schematic blocks. The CMRR rows of the specification and the two model rows are judged on the model bench, which runs on the same netlists. The last ten rows of the first table are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -78,15 +78,15 @@ The tables are the specification tables that signoff wrote in the whole runs of 
 | Phase margin, 20 dB range, 2 pF load, every mismatch sample | at least 50 | 81.817 | deg | ff_hot sample 5 | 81.817 | 83.939 | met | extracted core in the schematic channel |
 | Input-referred noise, 1 Hz to 1 kHz, 40 dB range | at most 5 | 2.9327 | uVrms | ff_hot | 2.6742 | 2.9327 | met | extracted core in the schematic channel |
 | Input-referred noise, 1 Hz to 1 kHz, 40 dB range (stretch) | at most 3 | 2.9327 | uVrms | ff_hot | 2.6742 | 2.9327 | met (stretch) | extracted core in the schematic channel |
-| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples | at least 50 |  | dB |  |  |  | not measured | model, not built |
-| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples (stretch) | at least 60 |  | dB |  |  |  | not measured (stretch) | model, not built |
+| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples | at least 50 | 72.654 | dB | ss_cold | 72.654 | 75.013 | met | model, from its runs on the extracted core in the schematic channel |
+| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples (stretch) | at least 60 | 72.654 | dB | ss_cold | 72.654 | 75.013 | met (stretch) | model, from its runs on the extracted core in the schematic channel |
 | Supply current | at most 50 | 35.697 | uA | tt | 35.697 | 35.697 | met | extracted core in the schematic channel |
-| Transient gain at 100 Hz, 40 dB range, typical | at least 39.7, at most 40.3 | 39.895 | dB | tt | 39.895 | 39.895 | met | extracted core in the schematic channel |
+| Transient gain at 100 Hz, 40 dB range, typical | at least 39.7, at most 40.3 | 39.896 | dB | tt | 39.896 | 39.896 | met | extracted core in the schematic channel |
 | Transient gain at 100 Hz, 20 dB range, typical | at least 19.8, at most 20.2 | 19.989 | dB | tt | 19.989 | 19.989 | met | extracted core in the schematic channel |
 | Transient gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.859 | dB | ff_hot | 39.859 | 39.904 | met | extracted core in the schematic channel |
 | Transient gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.986 | dB | ff_hot | 19.986 | 19.99 | met | extracted core in the schematic channel |
 | Bias start-up time after the supply ramp | at most 100 | 0.86005 | us | ss_cold | 0 | 0.86005 | met | extracted core in the schematic channel |
-| Model noise against transistor .noise, 1 Hz to 1 kHz, 40 dB range | at most 1 |  | dB |  |  |  | not measured | model, not built |
+| Model noise against transistor .noise, 1 Hz to 1 kHz, 40 dB range | at most 1 | 0.037244 | dB | ff_hot | 0.0030392 | 0.037244 | met | model, from its runs on the extracted core in the schematic channel |
 | Phase margin with SETTLE high, 40 dB range selected, 2 pF load | at least 50 | 74.135 | deg | ff_hot | 74.135 | 76.624 | met | extracted core in the schematic channel |
 | Phase margin with SETTLE high, 20 dB range selected, 2 pF load | at least 50 | 74.135 | deg | ff_hot | 74.135 | 76.624 | met | extracted core in the schematic channel |
 | First-stage output N1, one Vgs of the stage-2 and feedforward NMOS | at least 0.3 | 0.41671 | V | tt | 0.41671 | 0.42519 | met | extracted core in the schematic channel |
@@ -95,7 +95,8 @@ The tables are the specification tables that signoff wrote in the whole runs of 
 | CMRR at 50 Hz, 40 dB range, every mismatch sample | at least 50 | 75.285 | dB | ss_cold sample 11 | 75.285 | 116.17 | met | extracted core in the schematic channel |
 | Common-mode to differential ratio k at 50 Hz, 3 sigma of 20 mismatch samples | at most 0.0032 | 0.00023687 |  | ss_cold, 3sigma of 20 samples | -0.0002796 | 0.00023687 | met | extracted core in the schematic channel |
 | Transient gain at 100 Hz, 40 dB range, with 0.2 V peak of 50 Hz common mode | at least 39.7, at most 40.3 | 39.843 | dB | ff_hot | 39.843 | 39.904 | met | extracted core in the schematic channel |
-| CMRR at 50 Hz with 0.2 V peak of common mode, 40 dB range, from the transient | at least 50 | 87.425 | dB | ff_hot | 87.425 | 100.54 | met | extracted core in the schematic channel |
+| CMRR at 50 Hz with 0.2 V peak of common mode, 40 dB range, from the transient | at least 50 | 87.478 | dB | ff_hot | 87.478 | 100.3 | met | extracted core in the schematic channel |
+| Model's virtual-ground capacitance Ctot against the channel's admittance at XN and XP | at most 2 | 0.57213 | % | ff_hot | 0.302 | 0.57213 | met | model, from its runs on the extracted core in the schematic channel |
 
 The drawn core alone, in signoff/fescue_amp.toml, passes the kit's DRC deck and LVS against its schematic, and signs off (SIGNOFF PASS). Its rows are the locked open-loop gain and the project's own rule figures. A space figure of 6 um (M1.f) or 20 um (TM2.bR) is the rule script's search distance, because the core has no qualifying pair of lines.
 
@@ -109,7 +110,7 @@ The drawn core alone, in signoff/fescue_amp.toml, passes the kit's DRC deck and 
 | Space beside a Metal2 to Metal5 line wider than 10 um, run above 10 um (Mn.f) | at least 0.6 | 1.2 | um | tt | 1.2 | 1.2 | met | drawn core, measured by layout/rules.py |
 | Space beside a TopMetal2 line wider than 5 um, run above 50 um (TM2.bR) | at least 5 | 20 | um | tt | 20 | 20 | met | drawn core, measured by layout/rules.py |
 
-Records outside CI: doc/mismatch.md (20 samples of the main benches at every corner, `make mismatch`) and doc/crossings.md (block benches at the crossing corners and the channel cases, `make crossings`), both on the extracted core.
+Records outside CI: doc/mismatch.md (20 samples of the main benches at every corner, `make mismatch`) and doc/crossings.md (block benches at the crossing corners and the channel cases, `make crossings`), both on the extracted core. doc/datasheet.md is the user guide, with the supply current at every corner, the output range and the model's agreement with the transistors.
 
 ## Use
 
@@ -158,4 +159,4 @@ Other targets:
 | tests/ | the virtual-ground terminal test, the tests of the rule script, the model and the measurement functions, their cases, and the planted faults |
 | doc/ | datasheet, design review, design failures, mismatch and crossing records, plots |
 
-The limits are the specification's, in signoff/fescue.limits.toml and signoff/fescue_amp.limits.toml. Rows that are not met yet, and parts of the specification not built yet (the model and its rows, the model's planted fault and the datasheet), are listed in signoff/pending with the crossing cases that missed, and CI prints the list.
+The limits are the specification's, in signoff/fescue.limits.toml and signoff/fescue_amp.limits.toml. Rows that are not met yet and parts not built yet would be listed in signoff/pending, which CI prints. It now holds only the two crossing cases that missed (doc/crossings.md).
