@@ -320,6 +320,8 @@ let across = imag(i(vrb)[0])/(2*pi*frequency[0])
 echo "across pseudo $&across"
 let follower = real(v(scmn)[0])
 echo "follower shifter $&follower"
+alter Vra acmag=0
+alter Vout acmag=0
 alter Vgaten acmag=1
 ac lin 3 {GAIN_HZ} {GAIN_HZ * 1.2}
 let gaten = -imag(i(vgaten)[0])/(2*pi*frequency[0])
