@@ -188,7 +188,7 @@ def capacitances(leaves, net, unit_value, parasitic_factor):
     for leaf in leaves:
         if leaf.kind not in ("cap_cmim", "cparasitic", "c"):
             continue
-        plates = (leaf.nets["plus"], leaf.nets["minus"])
+        plates = (leaf.nets["PLUS"], leaf.nets["MINUS"])
         if net not in plates or plates[0] == plates[1]:
             continue
         other = plates[1] if plates[0] == net else plates[0]
@@ -512,7 +512,7 @@ def split_network(found, plates):
 def network(leaves, blocks):
     """Unit counts and capacitances at both virtual grounds, read from the netlist, with the
     amplifier's own input capacitance from its block run."""
-    array_unit = next(leaf.params for leaf in leaves if leaf.kind == "cap_cmim" and leaf.nets["plus"] == "inn")
+    array_unit = next(leaf.params for leaf in leaves if leaf.kind == "cap_cmim" and leaf.nets["PLUS"] == "inn")
     unit_size = (array_unit["w"], array_unit["l"])
     found_n = capacitances(leaves, "xdut.xn", blocks["unit"], blocks["wire_factor"])
     found_p = capacitances(leaves, "xdut.xp", blocks["unit"], blocks["wire_factor"])

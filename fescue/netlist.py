@@ -8,17 +8,17 @@ class NetlistError(Exception):
     pass
 
 
-# Terminal names of the kit devices that the channel uses
+# Terminal names of the kit devices that the channel uses, in the kit's order
 KIT_PORTS = {
     "sg13_lv_nmos": ("d", "g", "s", "b"),
     "sg13_lv_pmos": ("d", "g", "s", "b"),
     "sg13_hv_nmos": ("d", "g", "s", "b"),
     "sg13_hv_pmos": ("d", "g", "s", "b"),
-    "cap_cmim": ("plus", "minus"),
-    "cparasitic": ("plus", "minus"),
-    "rppd": ("plus", "minus", "bulk"),
-    "rhigh": ("plus", "minus", "bulk"),
-    "rsil": ("plus", "minus", "bulk"),
+    "cap_cmim": ("PLUS", "MINUS"),
+    "cparasitic": ("PLUS", "MINUS"),
+    "rppd": ("1", "2", "bn"),
+    "rhigh": ("1", "2", "bn"),
+    "rsil": ("1", "2", "bn"),
 }
 
 
@@ -155,14 +155,14 @@ def _flatten(subckts, subckt, path, port_nets, leaves):
         elif name.startswith("c"):
             if len(positional) < 3:
                 raise NetlistError(f"{path}.{name}: capacitor without a value")
-            leaves.append(Leaf(f"{path}.{name}", "c", {"plus": net(positional[0]), "minus": net(positional[1])},
+            leaves.append(Leaf(f"{path}.{name}", "c", {"PLUS": net(positional[0]), "MINUS": net(positional[1])},
                                {"c": parse_value(positional[2])}))
         else:
             kinds = {"r": "r", "l": "l", "v": "v", "i": "i", "b": "b", "e": "e", "g": "g"}
             if name[0] not in kinds:
                 raise NetlistError(f"{path}.{name}: element type not read")
             nets = [net(token) for token in positional[:2]]
-            leaves.append(Leaf(f"{path}.{name}", kinds[name[0]], {"plus": nets[0], "minus": nets[1]}, {}))
+            leaves.append(Leaf(f"{path}.{name}", kinds[name[0]], {"PLUS": nets[0], "MINUS": nets[1]}, {}))
 
 
 def read_files(paths):

@@ -7,17 +7,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-PRIMITIVES = {
-    "sg13_lv_nmos": ("d", "g", "s", "b"),
-    "sg13_lv_pmos": ("d", "g", "s", "b"),
-    "sg13_hv_nmos": ("d", "g", "s", "b"),
-    "sg13_hv_pmos": ("d", "g", "s", "b"),
-    "cap_cmim": ("PLUS", "MINUS"),
-    "cparasitic": ("PLUS", "MINUS"),
-    "rppd": ("1", "2", "bn"),
-    "rhigh": ("1", "2", "bn"),
-    "rsil": ("1", "2", "bn"),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fescue.netlist import KIT_PORTS  # noqa: E402
+
+PRIMITIVES = KIT_PORTS
 
 IGNORED_CARDS = {
     ".param", ".include", ".inc", ".lib", ".endl", ".option", ".options",
