@@ -128,7 +128,7 @@ The drawn amplifier core, 371 um by 168 um:
 
 ### Ranges
 
-With RANGE low the feedback capacitance is one unit and the gain is 100. With RANGE high nine more units join it through the switch at SN, and the gain is 10. The upper corner is set by the amplifier's bandwidth and lies above 15 kHz in the 40 dB range at every corner. In the 20 dB range it is higher.
+With RANGE low the feedback capacitance is one unit and the gain is 100. With RANGE high nine more units join it through the switch at SN, and the gain is 10. The upper corner is set by the amplifier's bandwidth and lies above 15 kHz in the 40 dB range at every corner. In the 20 dB range it lies between 171 kHz and 292 kHz, and the lower corner is ten times lower than in the 40 dB range (legend of the gain plot, from `make datasheet` on commit 747b2c1).
 
 ### Lower corner and SETTLE
 
