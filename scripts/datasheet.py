@@ -45,7 +45,7 @@ def response(folder, name="response.txt"):
     return table["frequency"], gain
 
 
-def figure(name, axes_count=1):
+def figure(axes_count=1):
     fig, axes = plt.subplots(axes_count, 1, figsize=(6, 2.6 * axes_count + 0.6), sharex=True, squeeze=False)
     return fig, axes[:, 0]
 
@@ -71,7 +71,7 @@ def main():
     # Closed-loop gain of both ranges
     runs_40 = simulate("ac_40db", CORNERS)
     runs_20 = simulate("ac_20db", CORNERS)
-    fig, (axis,) = figure("gain")
+    fig, (axis,) = figure()
     for runs, label in ((runs_40, "40 dB range"), (runs_20, "20 dB range")):
         for corner, style in zip(CORNERS, ("-", "--", ":")):
             frequency, gain = response(runs[corner])
@@ -92,7 +92,7 @@ def main():
     table = measure.read_wrdata(noise / "noise.txt")
     with open(model / "noise.csv") as handle:
         rows = np.array([[float(value) for value in row] for row in list(csv.reader(handle))[1:]])
-    fig, (axis,) = figure("noise")
+    fig, (axis,) = figure()
     axis.loglog(table["frequency"], table["inoise_spectrum"] * 1e9, label="transistors (.noise), tt")
     axis.loglog(rows[:, 0], rows[:, 1] * 1e9, "--", label="model, tt")
     axis.set_xlabel("Frequency (Hz)")
@@ -103,7 +103,7 @@ def main():
 
     # Loop gain of the 20 dB range
     loops = simulate("loop_20db", CORNERS)
-    fig, (magnitude, phase) = figure("loop", 2)
+    fig, (magnitude, phase) = figure(2)
     for corner in CORNERS:
         table = measure.read_wrdata(loops[corner] / "loop.txt")
         magnitude.semilogx(table["frequency"], 20 * np.log10(np.abs(table["loop"])), label=corner)
@@ -125,7 +125,7 @@ def main():
                 samples[key].append(float(value))
     cmrr = np.array(samples["cmrr_db"])
     lowest = measure.lowest_of_best(cmrr, 0.99)
-    fig, (axis,) = figure("cmrr")
+    fig, (axis,) = figure()
     axis.hist(cmrr, bins=40, color="0.5")
     axis.axvline(lowest, color="k", linestyle="--", label=f"lowest of the best 99 %: {lowest:.1f} dB")
     axis.axvline(50, color="r", label="limit 50 dB")
@@ -134,7 +134,7 @@ def main():
     axis.legend(fontsize=7)
     save(fig, "model_cmrr.png", tag.replace("extracted amplifier core", "model on the extracted core"))
 
-    fig, (axis,) = figure("gain error")
+    fig, (axis,) = figure()
     for key, nominal, label in (("gain_40db_db", 40, "40 dB range"), ("gain_20db_db", 20, "20 dB range")):
         axis.hist(np.array(samples[key]) - nominal, bins=40, alpha=0.6, label=label)
     axis.set_xlabel("Gain error at 100 Hz (dB), model, 1,000 samples, tt")

@@ -31,7 +31,7 @@ The channel has no synthesised logic. RANGE and SETTLE are static pins, decoded 
 
 ## Operating conditions
 
-Every figure below was simulated with the conditions of this table.
+The benches use the conditions of this table, unless a figure names others.
 
 | Parameter | Condition |
 |---|---|
@@ -47,7 +47,7 @@ Every figure below was simulated with the conditions of this table.
 
 The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slow transistors, worst-case passives, 1.08 V, 0 C) and ff_hot (fast transistors, best-case passives, 1.32 V, 70 C). Unless the source column says otherwise, a figure comes from the whole run `signoff run signoff/fescue.toml` on commit dd32faf, in which the amplifier core is simulated from its extracted layout and every other block from its schematic netlist. A figure of the model comes from the bench `model` in that run, which runs on the same netlists.
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Limit | Source |
+| Parameter | Condition | tt | ss_cold | ff_hot | Specification | Source |
 |---|---|---|---|---|---|---|
 | Gain, 40 dB range | 100 Hz | 39.923 dB | 39.929 dB | 39.914 dB | 39.7 to 40.3 dB | ac_40db |
 | Gain, 20 dB range | 100 Hz | 19.990 dB | 19.990 dB | 19.989 dB | 19.8 to 20.2 dB | ac_20db |
@@ -57,7 +57,7 @@ The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slo
 | Upper -3 dB corner | 40 dB range | 19.6 kHz | 15.1 kHz | 25.1 kHz | at least 5 kHz | ac_40db |
 | Open-loop DC gain | channel load | 114.4 dB | 113.1 dB | 115.3 dB | at least 85 dB | open_loop |
 | Phase margin | 20 dB range, 2 pF | 83.7 deg | 83.6 deg | 82.2 deg | at least 50 deg | loop_20db |
-| Phase margin, worst of 20 mismatch samples | 20 dB range, 2 pF | | | 81.8 deg (worst corner) | at least 50 deg | loop_20db, 20 samples a corner |
+| Phase margin, worst of 20 mismatch samples | 20 dB range, 2 pF | 83.4 deg | 83.2 deg | 81.8 deg | at least 50 deg | loop_20db, 20 samples a corner |
 | Phase margin with SETTLE high | 2 pF | 75.8 deg | 76.6 deg | 74.1 deg | at least 50 deg | loop_settle_40db |
 | Input-referred noise | 1 Hz to 1 kHz, 40 dB range | 2.71 uVrms | 2.67 uVrms | 2.93 uVrms | at most 5 uVrms (stretch 3) | noise_40db |
 | Input-referred noise | 1 Hz to 1 kHz, 40 dB range | 2.70 uVrms | 2.67 uVrms | 2.95 uVrms | | model |
@@ -150,7 +150,7 @@ The 20 dB range has the largest loop gain and is the range whose stability depen
 
 The Python model in fescue/ predicts the channel's gain, its spread from capacitor mismatch, its noise and its CMRR over 1,000 samples from its own block runs at each corner. The CMRR limit of the specification is judged on the model, because signoff draws mismatch only through a row's samples. The model reads the capacitor units and their nets from the simulated netlist, and it measures the unit capacitance, the amplifier's input capacitance, the pseudo-resistor's resistance, the shifter's noise, and the amplifier's loop gain and input noise in its block runs.
 
-The gain is G = (Cin/Cf) / (1 + 1/(A b)) with b = Cf/Ctot. Cf holds the feedback unit, the core's wiring from OUT to INN, and the 1.7 fF of the XN pseudo-resistor, whose far end follows OUT through the shifter. The input-referred noise is the amplifier's input noise density times Ctot/Cin, plus the pseudo-resistors' current noise 4kT/R and the shifter's noise through R, integrated from 1 Hz to 1 kHz. Each CMRR sample is the nominal ratio k of the transistor channel, plus what the sample's capacitor units give through the array's charge equations (each unit drawn with the kit's 1 % over the square root of its area in um2), plus the sum over the matched devices of the first stage and of the pseudo-resistors of their sensitivity times the kit's stated matching. The model finds each sensitivity with a run in which every device of a group moves by one sigma of its threshold, current factor, length or width.
+The gain is G = (Cin/Cf) / (1 + 1/(A b)) with b = Cf/Ctot. Cf holds the feedback unit, the core's wiring from OUT to INN, and the 1.7 fF of the XN pseudo-resistor, whose far end follows OUT through the shifter. The input-referred noise is the amplifier's input noise density times Ctot/Cin, plus the pseudo-resistors' current noise 4kT/R and the shifter's noise through R, integrated from 1 Hz to 1 kHz. The amplifier's input noise is read in closed loop, with the arrays' capacitors in lumped form and the 20 dB range's feedback (a noise gain near 14), and referred to its input through that loop's noise gain, while the channel runs at a noise gain near 140. In open loop the first stage's output swings far from its closed-loop state, and the reading is 0.65 dB low (doc/failures.md). Each CMRR sample is the nominal ratio k of the transistor channel, plus what the sample's capacitor units give through the array's charge equations (each unit drawn with the kit's 1 % over the square root of its area in um2), plus the sum over the matched devices of the first stage and of the pseudo-resistors of their sensitivity times the kit's stated matching. The model finds each sensitivity with a run in which every device of a group moves by one sigma of its threshold, current factor, length or width.
 
 The model agrees with the transistors as follows, in the same run:
 
