@@ -163,7 +163,7 @@ def matched_classes(leaves, matching):
         channel = tuple(sorted((leaf.nets["d"], leaf.nets["s"])))
         # Each pseudo-resistor device is a group of its own, because the two sides share no nets
         alone = "" if first_stage else leaf.path
-        key = (leaf.kind, leaf.nets["g"], channel, leaf.nets["b"], leaf.params["w"], leaf.params["l"], alone)
+        key = (leaf.kind, leaf.nets["g"], channel, leaf.nets["b"], leaf.number("w"), leaf.number("l"), alone)
         groups.setdefault(key, []).append(leaf)
 
     classes = []
@@ -186,20 +186,25 @@ def capacitances(leaves, net, unit_value, parasitic_factor):
     """Capacitor elements on a net, by the net at their other plate."""
     found = {}
     for leaf in leaves:
-        if leaf.kind not in ("cap_cmim", "cparasitic", "c"):
+        if leaf.kind in ("cap_cmim", "cparasitic"):
+            plates = (leaf.nets["PLUS"], leaf.nets["MINUS"])
+        elif leaf.kind == "c":
+            if len(leaf.tokens) < 3:
+                raise netlist.NetlistError(f"{leaf.path}: capacitor without a value")
+            plates = (leaf.nets["node1"], leaf.nets["node2"])
+        else:
             continue
-        plates = (leaf.nets["PLUS"], leaf.nets["MINUS"])
         if net not in plates or plates[0] == plates[1]:
             continue
         other = plates[1] if plates[0] == net else plates[0]
         if leaf.kind == "cap_cmim":
-            value = unit_value[(leaf.params["w"], leaf.params["l"])]
+            value = unit_value[(leaf.number("w"), leaf.number("l"))]
             kind = "unit"
         elif leaf.kind == "cparasitic":
-            value = leaf.params["c"] * parasitic_factor
+            value = leaf.number("c") * parasitic_factor
             kind = "wire"
         else:
-            value = leaf.params["c"]
+            value = netlist.parse_value(leaf.tokens[2])
             kind = "wire"
         entry = found.setdefault((kind, other), [0, 0.0])
         entry[0] += 1
@@ -239,15 +244,15 @@ def run(header, cells, folder):
     subckts = netlist.read_files([cells, CHANNEL])
     leaves = netlist.flatten(subckts, "fescue_channel", "xdut", ["vdd", "0", "inp", "inn", "vref", "range", "settle", "out"])
     classes = matched_classes(leaves, matching)
-    pair = [leaf for leaf in leaves if leaf.kind == "sg13_hv_nmos" and leaf.nets["g"] in ("xdut.xp", "xdut.xn")]
-    say(f"{corner}: {len(leaves)} elements, {len(classes)} matched device groups, {len(pair)} pair devices")
+    grouped = sum(len(group["devices"]) for group in classes)
+    say(f"{corner}: {len(leaves)} elements, {grouped} matched devices in {len(classes)} groups")
 
     # Solve the operating point once
     say(f"{corner}: channel operating point")
     simulate(folder, "operating_point", channel_deck("model operating point, 40 dB range", header, cells, OPERATING_POINT))
     nodes = {name: value for name, value in printed(folder / "nodes.txt").items() if "#" not in name}
     (folder / "nodeset.inc").write_text(nodesets(nodes) + "\n")
-    rest = {name: nodes[name] for name in ("xdut.xp", "xdut.xn", "xdut.vcmp", "xdut.vcmn", "out", "vref")}
+    rest = {name: nodes[name] for name in ("xdut.xp", "xdut.xn", "xdut.vcmn", "out")}
 
     blocks = block_runs(folder, header, cells, leaves, rest, nodes)
     arrays = network(leaves, blocks)
@@ -263,7 +268,7 @@ def run(header, cells, folder):
 def block_runs(folder, header, cells, leaves, rest, nodes):
     """Unit capacitors and wire-load factor, amplifier input capacitance, pseudo-resistor
     resistance and shifter noise at this corner."""
-    sizes = sorted({(leaf.params["w"], leaf.params["l"]) for leaf in leaves if leaf.kind == "cap_cmim"})
+    sizes = sorted({(leaf.number("w"), leaf.number("l")) for leaf in leaves if leaf.kind == "cap_cmim"})
     units = "\n".join(f"Vcap{index} cap{index} 0 dc 0 ac 1\nXcap{index} cap{index} 0 cap_cmim w={w:.6g} l={l:.6g}"
                       for index, (w, l) in enumerate(sizes))
     echoes = "\n".join(f'let cap{index} = -imag(i(vcap{index})[0])/(2*pi*frequency[0])\necho "capacitance {index} $&cap{index}"'
@@ -449,7 +454,7 @@ def channel_runs(folder, header, cells, classes):
         for parameter, (value, nominal) in group["steps"].items():
             control += [f"alter @{leaf.device}[{parameter}]={value:.9g}" for leaf in group["devices"]]
             control += [f"ac lin 3 {CM_HZ} {CM_HZ * 1.2}", f"wrdata {group['name']}_{parameter}.txt v(out)"]
-            nominal_of = (lambda leaf: leaf.params[parameter]) if parameter in ("l", "w") else (lambda leaf: nominal)
+            nominal_of = (lambda leaf: leaf.number(parameter)) if parameter in ("l", "w") else (lambda leaf: nominal)
             control += [f"alter @{leaf.device}[{parameter}]={nominal_of(leaf):.9g}" for leaf in group["devices"]]
     control += ["alter Vbody acmag=0"]
 
@@ -512,8 +517,8 @@ def split_network(found, plates):
 def network(leaves, blocks):
     """Unit counts and capacitances at both virtual grounds, read from the netlist, with the
     amplifier's own input capacitance from its block run."""
-    array_unit = next(leaf.params for leaf in leaves if leaf.kind == "cap_cmim" and leaf.nets["PLUS"] == "inn")
-    unit_size = (array_unit["w"], array_unit["l"])
+    array_unit = next(leaf for leaf in leaves if leaf.kind == "cap_cmim" and leaf.nets["PLUS"] == "inn")
+    unit_size = (array_unit.number("w"), array_unit.number("l"))
     found_n = capacitances(leaves, "xdut.xn", blocks["unit"], blocks["wire_factor"])
     found_p = capacitances(leaves, "xdut.xp", blocks["unit"], blocks["wire_factor"])
     counts_n, values_n, rest_n = split_network(found_n, {"input": ("unit", "inn"), "feedback": ("unit", "out"),
@@ -593,15 +598,14 @@ def assemble(corner, temperature, matching, leaves, classes, blocks, arrays, amp
     cmrr = model.cmrr_db(k_samples)
 
     # Gain of both ranges at 100 Hz
-    def range_gain(cf, ctot_n_value, cin_p_value, cin_n_value, ctot_p_value):
-        gain_p, gain_n = model.side_gains(cin_p_value, cin_n_value, cf, ctot_p_value, ctot_n_value)
-        ideal = (gain_p + gain_n) / 2
-        return 20 * np.log10(np.abs(model.closed_loop_gain(ideal * cf, cf, ctot_n_value, open_loop)))
+    def range_gain(cf, cin_p_value, cin_n_value, ctot_p_value, ctot_n_value):
+        gain = model.differential_gain(cin_p_value, cin_n_value, cf, ctot_p_value, ctot_n_value, open_loop)
+        return 20 * np.log10(np.abs(gain))
 
-    gain_40 = range_gain(sample_cf_40, sample_ctot_n, cin_p, cin_n, sample_ctot_p)
-    gain_20 = range_gain(sample_cf_40 + crange, sample_ctot_n, cin_p, cin_n, sample_ctot_p)
-    nominal_40 = float(range_gain(cf_40, ctot_n, values_p["input"], values_n["input"], ctot_p))
-    nominal_20 = float(range_gain(cf_20, ctot_n, values_p["input"], values_n["input"], ctot_p))
+    gain_40 = range_gain(sample_cf_40, cin_p, cin_n, sample_ctot_p, sample_ctot_n)
+    gain_20 = range_gain(sample_cf_40 + crange, cin_p, cin_n, sample_ctot_p, sample_ctot_n)
+    nominal_40 = float(range_gain(cf_40, values_p["input"], values_n["input"], ctot_p, ctot_n))
+    nominal_20 = float(range_gain(cf_20, values_p["input"], values_n["input"], ctot_p, ctot_n))
 
     # Noise from the amplifier, pseudo-resistor and shifter terms
     frequency = channel["noise"]["frequency"]

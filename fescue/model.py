@@ -2,7 +2,6 @@
 
 import math
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -70,13 +69,6 @@ def cap_sigma(width, length, matching):
 
 # Capacitor network
 
-@dataclass
-class Array:
-    """Capacitance at one virtual ground: the input units, the rest, and the unit's size."""
-    input_units: int
-    other: float
-
-
 def side_gains(cin_p, cin_n, cf, ctot_p, ctot_n):
     """OUT = gain_p * INP - gain_n * INN for an amplifier of infinite gain."""
     gain_p = cin_p * ctot_n / (ctot_p * cf)
@@ -84,10 +76,20 @@ def side_gains(cin_p, cin_n, cf, ctot_p, ctot_n):
     return gain_p, gain_n
 
 
+def loop_factor(cf, ctot, open_loop):
+    """1 / (1 + 1/(A b)) with b = Cf/Ctot."""
+    return 1 / (1 + 1 / (open_loop * cf / ctot))
+
+
 def closed_loop_gain(cin, cf, ctot, open_loop):
-    """G = (Cin/Cf) / (1 + 1/(A b)) with b = Cf/Ctot."""
-    feedback = cf / ctot
-    return (cin / cf) / (1 + 1 / (open_loop * feedback))
+    """G = (Cin/Cf) / (1 + 1/(A b))."""
+    return cin / cf * loop_factor(cf, ctot, open_loop)
+
+
+def differential_gain(cin_p, cin_n, cf, ctot_p, ctot_n, open_loop):
+    """Gain for INP - INN: the mean of the two side gains, with the loop gain at XN."""
+    gain_p, gain_n = side_gains(cin_p, cin_n, cf, ctot_p, ctot_n)
+    return (gain_p + gain_n) / 2 * loop_factor(cf, ctot_n, open_loop)
 
 
 def cm_ratio(cin_p, cin_n, cf, ctot_p, ctot_n):

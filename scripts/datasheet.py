@@ -26,14 +26,15 @@ CORES = os.environ.get("RECORD_CORES", "3")
 
 
 def simulate(bench, corners):
-    """Run one bench at the given corners into its own folder; a failed run stops the script."""
+    """Run one bench at the given corners into its own folder, which signoff empties first, so a
+    corner that failed leaves no file and stops the script when its curve is read."""
     folder = OUT / bench
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
                "--out", str(folder.relative_to(ROOT)), "-j", CORES]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout.strip().splitlines()[-1] if result.stdout.strip() else "(no output)", flush=True)
-    if result.returncode != 0 or "exited with" in result.stdout or "gave no value" in result.stdout:
+    if result.returncode != 0:
         print(result.stdout + result.stderr, file=sys.stderr)
         raise SystemExit(f"{bench} failed")
     return {corner: folder / "spec" / bench / corner for corner in corners}

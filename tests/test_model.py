@@ -32,6 +32,14 @@ def test_gain_falls_by_the_loop_gain():
     assert gain == pytest.approx(100 / 1.01, rel=1e-9)
 
 
+def test_differential_gain_of_a_balanced_network():
+    ctot = 140 * UNIT
+    open_loop = 100 * ctot / UNIT
+    gain = model.differential_gain(100 * UNIT, 100 * UNIT, UNIT, ctot, ctot, open_loop)
+    assert gain == pytest.approx(model.closed_loop_gain(100 * UNIT, UNIT, ctot, open_loop), rel=1e-12)
+    assert gain == pytest.approx(100 / 1.01, rel=1e-9)
+
+
 def test_balanced_network_has_no_common_mode_gain():
     ratio = model.cm_ratio(100 * UNIT, 100 * UNIT, UNIT, 140 * UNIT, 140 * UNIT)
     assert ratio == pytest.approx(0, abs=1e-15)
@@ -158,7 +166,7 @@ def test_flatten_names_nets_and_devices_by_path():
     assert device.path == "xdut.xhalf.xm1"
     assert device.nets == {"d": "xdut.mid", "g": "a", "s": "0", "b": "0"}
     assert device.device == "n.xdut.xhalf.xm1.nsg13_hv_nmos"
-    assert device.params["w"] == pytest.approx(10e-6)
+    assert device.number("w") == pytest.approx(10e-6)
 
 
 def test_capacitors_on_a_net_by_their_other_plate():
@@ -174,7 +182,8 @@ def test_capacitors_on_a_net_by_their_other_plate():
 def test_broken_netlists_fail(case):
     with pytest.raises(netlist.NetlistError):
         subckts = netlist.read_files([CASES / case])
-        netlist.flatten(subckts, "top", "xdut", ["a", "b", "0"])
+        leaves = netlist.flatten(subckts, "top", "xdut", ["a", "b", "0"])
+        bench.capacitances(leaves, "a", {}, 1.0)
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -39,7 +39,7 @@ The 50 Hz common mode at the body reaches both virtual grounds, and the tail sou
 
 ## Model
 
-The Python model in fescue/ predicts what the specification judges on statistics and on capacitor ratios: the closed-loop gain G = (Cin/Cf) / (1 + 1/(A b)) with b = Cf/Ctot, its spread from capacitor mismatch, the input-referred noise, and the CMRR at 50 Hz over 1,000 samples. It takes its parameters from its own block runs at each corner, through the netlist that signoff simulates, so the drawn core enters it as extracted. fescue/model.py holds the equations, fescue/bench.py the block runs and the bench `model` of signoff/fescue.toml, fescue/netlist.py reads the capacitors and devices of the netlist, and fescue/measure.py the functions that read simulator output and pick figures. doc/datasheet.md gives the model's figures beside the transistors' at every corner.
+The Python model in fescue/ predicts what the specification judges on statistics and on capacitor ratios: the closed-loop gain G = (Cin/Cf) / (1 + 1/(A b)) with b = Cf/Ctot, its spread from capacitor mismatch, the input-referred noise, and the CMRR at 50 Hz over 1,000 samples. It takes its parameters from its own block runs at each corner, through the netlist that signoff simulates, so the drawn core enters it as extracted. fescue/model.py holds the equations, fescue/bench.py the block runs and the bench `model` of signoff/fescue.toml, fescue/netlist.py is the SPICE reader that the model and the virtual-ground terminal test share, and fescue/measure.py the functions that read simulator output and pick figures. doc/datasheet.md gives the model's figures beside the transistors' at every corner.
 
 The CMRR of each sample is the nominal ratio k of the transistor channel, plus the change that the sample's capacitor units give through the array's charge equations, plus the sum over the matched devices of the first stage and the pseudo-resistors of their sensitivity times the kit's stated matching. The model finds each sensitivity with a run in which every device of a group moves by one sigma of its threshold, current factor, length or width. The bench also runs the channel's own .noise and prints the difference as `noise_error_db`, and it tests its Ctot against the admittance of both virtual grounds of the biased channel (row `ctot_agreement`).
 
