@@ -20,13 +20,38 @@ Xsettle settle level value={vdd}
 Xdut vdd 0 inp inn vref range settle out fescue_channel
 Cadc out 0 2p
 
+* Extraction renumbers the core's devices, so one finger of the tail (w=1u l=4u, as drawn)
+* is copied at the tail's own gate and drain voltages to read its vdsat
+Etail_gate tail_gate 0 xdut.ibias 0 1
+Etail_drain tail_drain 0 xdut.xa.xs1_tail 0 1
+Xtail_finger tail_drain tail_gate 0 0 sg13_lv_nmos w=1u l=4u ng=1
+
+* shifter copy with OUT held 0.4 V above VREF, fed by the channel's own PBIAS
+Eshift_out shift_out 0 vref 0 1
+Vshift_swing shift_high shift_out 0.4
+Xshift vdd 0 xdut.pbias vref shift_high shift_vcmp shift_vcmn fescue_cmshift
+Rshift_load shift_vcmn shift_vcmp 1e15
+
 .control
 op
 let n1 = v(xdut.xa.n1)
-let tail = v(xdut.xa.xs1_tail)
+let tail_vds = v(xdut.xa.xs1_tail)
 let offset = 1e3*(v(out) - v(vref))
 echo "n1_v = $&n1"
-echo "tail_v = $&tail"
+echo "tail_v = $&tail_vds"
+
+* tail headroom over vdsat
+let tail_vdsat = @n.xtail_finger.nsg13_lv_nmos[vdss]
+let tail_margin = 1e3*(tail_vds - tail_vdsat)
+echo "tail vdsat: $&tail_vdsat V"
+echo "tail_margin_mv = $&tail_margin"
+
+* VCMN source headroom over vdsat with OUT at VREF + 0.4 V
+let shift_vds = abs(@n.xshift.xmsn.nsg13_lv_pmos[vds])
+let shift_vdsat = abs(@n.xshift.xmsn.nsg13_lv_pmos[vdss])
+let shift_margin = 1e3*(shift_vds - shift_vdsat)
+echo "VCMN source at OUT = VREF + 0.4 V: Vds $&shift_vds V, vdsat $&shift_vdsat V"
+echo "shift_margin_mv = $&shift_margin"
 echo "output offset against VREF: $&offset mV"
 .endc
 .end

@@ -2,7 +2,7 @@
 .subckt fescue_stage1 VDD VSS INP INN N1 NB PB PCAS
 
 * tail
-XM0 TAIL NB VSS VSS sg13_lv_nmos w=24u l=4u ng=24 $ 12 uA, 24 fingers of the bias diode's 1 um, Vds 0.23 V at ss_cold
+XM0 TAIL NB VSS VSS sg13_lv_nmos w=48u l=4u ng=48 $ 12 uA, 48 fingers of the bias diode's 1 um
 
 * input pair
 * Each side is twelve separate units, because the model draws its length mismatch once per

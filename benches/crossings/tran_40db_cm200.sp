@@ -21,14 +21,24 @@ Rsettle settle_src settle 1k
 Xdut vdd 0 inp inn vref range settle out fescue_channel
 Cadc out 0 2p
 
+* Extraction renumbers the core's devices, so one finger of the tail (w=1u l=4u, as drawn)
+* is copied at the tail's own gate and drain voltages to read its vdsat
+Etail_gate tail_gate 0 xdut.ibias 0 1
+Etail_drain tail_drain 0 xdut.xa.xs1_tail 0 1
+Xtail_finger tail_drain tail_gate 0 0 sg13_lv_nmos w=1u l=4u ng=1
+
 .control
-save v(out) v(skinp) v(skinn) v(xdut.xa.xs1_tail)
+save v(out) v(skinp) v(skinn) v(xdut.xa.xs1_tail) @n.xtail_finger.nsg13_lv_nmos[vdss]
 
 * keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, after 20 ms of settling
 tran 5u 60m 20m
 
-* lowest tail node over the record
+* lowest tail node and tail headroom over vdsat over the record
 meas tran tail_min_v min v(xdut.xa.xs1_tail)
+let tail_margin = v(xdut.xa.xs1_tail) - @n.xtail_finger.nsg13_lv_nmos[vdss]
+meas tran tail_margin_min min tail_margin
+let tail_margin_min_mv = 1e3*tail_margin_min
+echo "tail_margin_min_mv = $&tail_margin_min_mv"
 
 * project OUT on 100 Hz, 50 Hz and 150 Hz over whole periods
 linearize v(out) v(skinp) v(skinn)
@@ -56,5 +66,9 @@ let h3_sin = mean(v(out)*sin(w150*time))
 let h3_cos = mean(v(out)*cos(w150*time))
 let h3_150hz_mv = 2e3*sqrt(h3_sin^2 + h3_cos^2)
 echo "h3_150hz_mv = $&h3_150hz_mv"
+
+* third harmonic referred to the input, peak to peak
+let h3_in_uvpp = 2e3*h3_150hz_mv/10^(gain/20)
+echo "h3_in_uvpp = $&h3_in_uvpp"
 .endc
 .end
