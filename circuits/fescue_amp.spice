@@ -8,7 +8,7 @@ XMB2A PB PB SBA VDD sg13_lv_pmos w=7.5u l=10u ng=1 $ PMOS master, a stack of thr
 XMB2B SBA PB SBB VDD sg13_lv_pmos w=7.5u l=10u ng=1 $ middle of the master stack
 XMB2C SBB PB VDD VDD sg13_lv_pmos w=7.5u l=10u ng=1 $ top of the master stack
 XMB3 PCAS IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=2 $ 0.5 uA into the cascode bias
-XMB4 PCAS PCAS VDD VDD sg13_lv_pmos w=0.3u l=10u $ low W/L sets PCAS near 0.3 V, so the folded sources keep 0.32 V or more
+XMB4 PCAS PCAS VDD VDD sg13_lv_pmos w=0.3u l=10u $ low W/L sets PCAS at 0.29 V (0.21 V at ss_cold, 0.34 V at ff_hot), so the folded sources keep 0.32 V or more
 
 * stages
 XS1 VDD VSS INP INN N1 IBIAS PB PCAS fescue_stage1

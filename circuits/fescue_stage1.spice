@@ -1,14 +1,16 @@
 * Folded-cascode first stage
 .subckt fescue_stage1 VDD VSS INP INN N1 NB PB PCAS
 
+* Node levels are typical, from the op_point bench at tt on the extracted core.
+
 * tail
-XM0 TAIL NB VSS VSS sg13_lv_nmos w=48u l=4u ng=48 $ 12 uA, 48 fingers of the bias diode's 1 um
+XM0 TAIL NB VSS VSS sg13_lv_nmos w=48u l=4u ng=48 $ 12 uA, 48 fingers of the bias diode's 1 um, TAIL at 0.29 V
 
 * input pair
 * Each side is twelve separate units, because the model draws its length mismatch once per
 * instance. The gate capacitance then matches to 0.1 %, and its mismatch no longer turns the
 * 50 Hz common mode at the virtual grounds into a differential error.
-XM1A F1 INN TAIL VSS sg13_hv_nmos w=250u l=1u ng=25 $ thick oxide, 3000 um2 a side for flicker, deep weak inversion at 6 uA
+XM1A F1 INN TAIL VSS sg13_hv_nmos w=250u l=1u ng=25 $ thick oxide, 3000 um2 a side for flicker, deep weak inversion at 6 uA, sets TAIL 0.55 V under XN
 XM1B F1 INN TAIL VSS sg13_hv_nmos w=250u l=1u ng=25 $ unit of the INN side
 XM1C F1 INN TAIL VSS sg13_hv_nmos w=250u l=1u ng=25 $ unit of the INN side
 XM1D F1 INN TAIL VSS sg13_hv_nmos w=250u l=1u ng=25 $ unit of the INN side
@@ -44,14 +46,14 @@ XM4B S4A PB S4B VDD sg13_lv_pmos w=135u l=10u ng=18 $ matched to the XM3 stack
 XM4C S4B PB VDD VDD sg13_lv_pmos w=135u l=10u ng=18 $ matched to the XM3 stack
 
 * folded cascodes
-XM5 C1 PCAS F1 VDD sg13_lv_pmos w=12u l=2u ng=2 $ 3 uA, L=2u keeps its own flicker small
+XM5 C1 PCAS F1 VDD sg13_lv_pmos w=12u l=2u ng=2 $ 3 uA, L=2u keeps its own flicker small, F1 and F2 at 0.81 V
 XM6 N1 PCAS F2 VDD sg13_lv_pmos w=12u l=2u ng=2 $ 3 uA, matched to XM5
 
 * mirror load
 * The mirror has no cascode. With cascodes on both sides the two output resistances at N1
 * match, and about a third of any current common to both sides (tail, PB, PCAS) reached N1,
 * so bias noise showed at the input. A plain mirror keeps that share near 2 %.
-XM7A C1 C1 S7 VSS sg13_lv_nmos w=15u l=10u ng=2 $ 3 uA, two in series act as L=20u for flicker
+XM7A C1 C1 S7 VSS sg13_lv_nmos w=15u l=10u ng=2 $ 3 uA, two in series act as L=20u for flicker, C1 at 0.34 V
 XM7B S7 C1 VSS VSS sg13_lv_nmos w=15u l=10u ng=2 $ lower half of the input stack
 XM8A N1 C1 S8 VSS sg13_lv_nmos w=15u l=10u ng=2 $ matched to the XM7 stack
 XM8B S8 C1 VSS VSS sg13_lv_nmos w=15u l=10u ng=2 $ matched to the XM7 stack
