@@ -26,17 +26,20 @@ STAGE1_NETS = {"N1": "N1", "NB": "IBIAS", "PB": "PB", "PCAS": "PCAS"}
 # Frame: stages 2 and 3 start at LEFT, and every x below is taken from there
 LEFT = STAGE1_SIZE[0] + 10.0
 TOP = STAGE1_SIZE[1]
-RIGHT = LEFT + 126.0
 
 # Rows: Activ edge on the rail side, taps and well. The NMOS row sits on a VSS rail of its own
 # close under the buses, which keeps N1 and N2 short. A Metal2 strap takes that rail to VSS.
 PMOS_Y = TOP - RAIL - 5.0
 NMOS_Y = 119.0
-NMOS_RAIL = (6.0, 113.0, 116.0, 116.0)  # x0, y0, x1, y1
-VSS_STRAP = (114.0, 116.0)  # x0, x1
-PTAPS = [(7.0, 114.0, 105.0), (1.0, 1.0, 120.0)]  # x, y, length
-NTAP = (7.0, TOP - 2.0, 72.0)
-NWELL_BOX = (6.5, TOP - 18.5, 80.5, TOP - 0.4)
+ROW_X = 8.0
+NMOS_RAIL_Y = (113.0, 116.0)
+STRAP = 2.0
+NTAP_Y = TOP - 2.0
+NWELL_Y = (TOP - 18.5, TOP - 0.4)
+
+# Space between the extents of neighbouring PCells in a row: Act.b asks 0.21 um, and the rest
+# lets the Metal1 gate bars of two nets end between the devices
+ROW_SPACE = 1.7
 
 # Horizontal Metal3 buses between the rows, and the Metal2 trunks from the stage 1 pins
 BUS = {"N1": 128.0, "N2": 131.0, "D11": 134.0, "OUT": 137.0, "IBIAS": 140.0, "PB": 143.0, "PCAS": 146.0}
@@ -44,24 +47,24 @@ BUS_WIDTH = 0.6
 DROP_WIDTH = 0.3
 TRUNK = {"N1": -8.0, "IBIAS": -6.0, "PB": -4.0, "PCAS": -2.0}
 
-# Devices: name, kind, w, l, ng, x, drain, gate, source
+# Devices, left to right: name as in the schematic's hierarchy, kind, w, l, ng, drain, gate, source
 NMOS_ROW = [
-    ("XM11", "nmos", 2, 10, 1, 8.0, "D11", "N1", "VSS"),
-    ("XM17", "nmos", 5.4, 10, 1, 21.0, "OUT", "N1", "VSS"),
-    ("XM14", "nmos", 3, 4, 3, 34.0, "N2", "IBIAS", "VSS"),
-    ("XM16", "nmos", 8, 4, 8, 50.0, "OUT", "IBIAS", "VSS"),
-    ("XMB0", "nmos", 2, 4, 2, 88.0, "IBIAS", "IBIAS", "VSS"),
-    ("XMB1", "nmos", 1, 4, 1, 100.0, "PB", "IBIAS", "VSS"),
-    ("XMB3", "nmos", 1, 4, 1, 107.0, "PCAS", "IBIAS", "VSS"),
+    ("XS23/XM11", "nmos", 2, 10, 1, "D11", "N1", "VSS"),
+    ("XS23/XM17", "nmos", 5.4, 10, 1, "OUT", "N1", "VSS"),
+    ("XS23/XM14", "nmos", 6, 4, 6, "N2", "IBIAS", "VSS"),
+    ("XS23/XM16", "nmos", 16, 4, 16, "OUT", "IBIAS", "VSS"),
+    ("XMB0", "nmos", 4, 4, 4, "IBIAS", "IBIAS", "VSS"),
+    ("XMB1", "nmos", 2, 4, 2, "PB", "IBIAS", "VSS"),
+    ("XMB3", "nmos", 2, 4, 2, "PCAS", "IBIAS", "VSS"),
 ]
 PMOS_ROW = [
-    ("XM12", "pmos", 3, 4, 1, 8.0, "D11", "D11", "VDD"),
-    ("XM13", "pmos", 3, 4, 1, 15.0, "N2", "D11", "VDD"),
-    ("XM15", "pmos", 16, 1, 2, 22.0, "OUT", "N2", "VDD"),
-    ("XMB2C", "pmos", 7.5, 10, 1, 29.0, "SBB", "PB", "VDD"),
-    ("XMB2B", "pmos", 7.5, 10, 1, 42.0, "SBA", "PB", "SBB"),
-    ("XMB2A", "pmos", 7.5, 10, 1, 55.0, "PB", "PB", "SBA"),
-    ("XMB4", "pmos", 0.3, 10, 1, 68.0, "PCAS", "PCAS", "VDD"),
+    ("XS23/XM12", "pmos", 3, 4, 1, "D11", "D11", "VDD"),
+    ("XS23/XM13", "pmos", 3, 4, 1, "N2", "D11", "VDD"),
+    ("XS23/XM15", "pmos", 16, 1, 2, "OUT", "N2", "VDD"),
+    ("XMB2C", "pmos", 7.5, 10, 1, "SBB", "PB", "VDD"),
+    ("XMB2B", "pmos", 7.5, 10, 1, "SBA", "PB", "SBB"),
+    ("XMB2A", "pmos", 7.5, 10, 1, "PB", "PB", "SBA"),
+    ("XMB4", "pmos", 0.3, 10, 1, "PCAS", "PCAS", "VDD"),
 ]
 
 # Damping network: Ra upright at the left with both ends under the buses, Ca at the bottom
@@ -125,11 +128,22 @@ def drop(cell, net, x, y):
 
 # MOS rows
 
+def row_places(row):
+    """x of each device's origin, from the PCell extents and ROW_SPACE, and the row's end"""
+    x, places = ROW_X, []
+    for name, kind, w, l, ng, *nets in row:
+        (x0, _), (x1, _) = kit_cell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng)).bounding_box()
+        places.append(x - x0)
+        x += x1 - x0 + ROW_SPACE
+    return places, x - ROW_SPACE
+
+
 def mos_row(cell, row, rail_y, side, rail, rail_edge):
     """Place a row with its sources at rail_y; side is +1 when the gates face up, -1 when down."""
     bars = []
     previous_drain = None
-    for name, kind, w, l, ng, x, drain, gate, source in row:
+    places, _ = row_places(row)
+    for (name, kind, w, l, ng, drain, gate, source), x in zip(row, places):
         device = kit_cell(kind, w=f"{w}u", l=f"{l}u", ng=str(ng))
         x += LEFT
         finger = w / ng
@@ -223,6 +237,20 @@ def stage1_links(cell):
 
 
 # Supplies
+
+def frame():
+    """Right edge, NMOS rail, taps and PMOS well, from the ends of the two rows"""
+    global RIGHT, NMOS_RAIL, VSS_STRAP, PTAPS, NTAP, NWELL_BOX
+    _, nmos_end = row_places(NMOS_ROW)
+    _, pmos_end = row_places(PMOS_ROW)
+    rail_end = nmos_end + 1.0 + STRAP
+    RIGHT = LEFT + max(rail_end, CC_X[-1] + CC) + 4.0
+    NMOS_RAIL = (6.0, NMOS_RAIL_Y[0], rail_end, NMOS_RAIL_Y[1])
+    VSS_STRAP = (rail_end - STRAP, rail_end)
+    PTAPS = [(7.0, NMOS_RAIL_Y[0] + 1.0, rail_end - STRAP - 9.0), (1.0, 1.0, RIGHT - LEFT - 6.0)]
+    NTAP = (7.0, NTAP_Y, pmos_end - 7.0)
+    NWELL_BOX = (6.5, NWELL_Y[0], pmos_end + 1.5, NWELL_Y[1])
+
 
 def supplies(cell):
     start = STAGE1_SIZE[0] - 0.5
@@ -329,6 +357,7 @@ def main():
     top = gdstk.Cell("fescue_amp")
 
     # place stage 1 at the origin
+    frame()
     block, labelled = stage1_cell(args.placeholder)
     top.add(gdstk.Reference(block, (0, 0)))
     for name in labelled:

@@ -32,7 +32,7 @@ PINS = {
 DEVICES = {
     "pair": ("nmosHV", {"w": "250u", "l": "1u", "ng": "25"}),
     "pair_dummy": ("nmosHV", {"w": "10u", "l": "1u", "ng": "1"}),
-    "tail": ("nmos", {"w": "24u", "l": "4u", "ng": "24"}),
+    "tail": ("nmos", {"w": "48u", "l": "4u", "ng": "48"}),
     "mirror": ("nmos", {"w": "15u", "l": "10u", "ng": "2"}),
     "mirror_dummy": ("nmos", {"w": "7.5u", "l": "10u", "ng": "1"}),
     "source": ("pmos", {"w": "135u", "l": "10u", "ng": "18"}),
