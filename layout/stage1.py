@@ -15,10 +15,10 @@ GDS = os.path.join(ROOT, "build", "gds", "fescue_stage1.gds")
 
 # Frame and pins (um, origin at the lower-left corner)
 WIDTH = 235.0
-HEIGHT = 168.0
+HEIGHT = 170.5
 RAIL = 3.0
 PINS = {
-    "VDD": ("Metal2", (0.0, 165.0, 235.0, 168.0)),
+    "VDD": ("Metal2", (0.0, 167.5, 235.0, 170.5)),
     "VSS": ("Metal2", (0.0, 0.0, 235.0, 3.0)),
     "INP": ("Metal2", (0.0, 5.0, 1.0, 5.6)),
     "INN": ("Metal2", (0.0, 6.2, 1.0, 6.8)),
@@ -74,15 +74,20 @@ F_OFFSET = 4.0
 NB_X = 230.9
 
 # Mirror and cascodes
+# The mirror's four devices alternate 8B 7A 7B 8A, so both halves share one centroid, and a
+# substrate tie row keeps their Activ 3.5 um from the cascodes' n-well. Well proximity is in
+# neither the model nor the extraction, and C1, on whose level the common-mode null rests, sits here.
 MIRROR_Y = 81.9
-CASCODE_Y = 91.2
+MIRROR_ORDER = ["XM8B", "XM7A", "XM7B", "XM8A"]
+MIRROR_TAP_GAP = 0.6
+CASCODE_Y = 93.7
 CENTRE_GAP = 3.0
 DEVICE_GAP = 0.6
 N1_X = 212.0
-N1_TRACK = 90.0
+DIODE_X = 0.5
 
 # Folded sources, bottom row first: name, ends net, middle net
-SOURCE_Y = 101.4
+SOURCE_Y = 103.9
 SOURCE_PITCH = 10.6
 SOURCE_ROWS = [("XM4A", "S4A", "F2"), ("XM3A", "S3A", "F1"), ("XM3B", "S3B", "S3A"),
                ("XM4B", "S4B", "S4A"), ("XM4C", "VDD", "S4B"), ("XM3C", "VDD", "S3B")]
@@ -321,46 +326,66 @@ def draw_tail(cell, rows):
 
 
 def draw_mirror(cell, tap_y):
-    """Mirror row on the centre line, the cascodes over it and the strap between them"""
+    """Mirror row on the centre line, the tie row over it and the cascodes above the tie"""
     mirror, spare, cascode = device("mirror"), device("mirror_dummy"), device("cascode")
     xc = pair_centre()
     width = mirror["width"]
-    x7a = xc - CENTRE_GAP / 2 - width
-    x7b = x7a - DEVICE_GAP - width
-    x8a = xc + CENTRE_GAP / 2
-    x8b = x8a + width + DEVICE_GAP
-    b7b, b7a, b8a, b8b = [mos(cell, "mirror", x, MIRROR_Y) for x in (x7b, x7a, x8a, x8b)]
+    pitch = width + DEVICE_GAP
+    left = xc - (len(MIRROR_ORDER) * pitch - DEVICE_GAP) / 2
+    bars = {name: mos(cell, "mirror", left + k * pitch, MIRROR_Y) for k, name in enumerate(MIRROR_ORDER)}
+    outer_left, outer_right = bars[MIRROR_ORDER[0]], bars[MIRROR_ORDER[-1]]
 
-    # S7, S8 and the common gate C1
-    for left, right in ((b7b, b7a), (b8a, b8b)):
-        box(cell, METAL[1], left["ends"][0], left["ends"][1], right["ends"][2], right["ends"][3])
-    g0, g1 = b7b["gate"], b8b["gate"]
+    # common gate C1 under the row
+    g0, g1 = outer_left["gate"], outer_right["gate"]
     box(cell, METAL[1], g0[0], g0[1], g1[2], g1[3])
     box(cell, GATPOLY, g0[0], g0[1], g1[2], g1[3])
+
+    # S7 between the inner pair, S8 on Metal2 between the outer pair
+    b7a, b7b, b8a, b8b = bars["XM7A"], bars["XM7B"], bars["XM8A"], bars["XM8B"]
+    inner = sorted((b7a["ends"], b7b["ends"]))
+    box(cell, METAL[1], inner[0][0], inner[0][1], inner[1][2], inner[1][3])
+    s8 = centre(b8a["ends"])
+    ends = sorted((b8a["ends"], b8b["ends"]))
+    for bar in ends:
+        via(cell, (bar[0] + bar[2]) / 2, s8, 1, 2)
+    box(cell, METAL[2], (ends[0][0] + ends[0][2]) / 2, s8 - STUB / 2, (ends[1][0] + ends[1][2]) / 2, s8 + STUB / 2)
+
+    # diode: the gate up to the drain of XM7A on Metal3, clear of the F1 line
     pad = b7a["middle"]
-    box(cell, METAL[1], pad[2], pad[1], xc - 0.3, pad[3])
-    link = xc - 0.65
-    via(cell, link, (g0[1] + g0[3]) / 2, 1, 2)
-    via(cell, link, (pad[1] + pad[3]) / 2, 1, 2)
-    box(cell, METAL[2], link - STUB / 2, (g0[1] + g0[3]) / 2, link + STUB / 2, (pad[1] + pad[3]) / 2)
+    diode = pad[0] + DIODE_X
+    via(cell, diode, centre(g0), 1, 3)
+    via(cell, diode, centre(pad), 1, 3)
+    box(cell, METAL[3], diode - STUB / 2, centre(g0), diode + STUB / 2, centre(pad))
 
-    # dummies tied to VSS through the tap below
-    pad_top = b7b["middle"][3]
-    xl = x7b - DEVICE_GAP - spare["width"]
-    xr = x8b + width + DEVICE_GAP
-    dummy(cell, "mirror_dummy", xl, MIRROR_Y, tap_y + 0.5, pad_top)
-    dummy(cell, "mirror_dummy", xr, MIRROR_Y, tap_y + 0.5, pad_top)
-    box(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, b7b["middle"][1], b7b["middle"][0], pad_top)
-    box(cell, METAL[1], b8b["middle"][2], b8b["middle"][1], xr + spare["strips"][0][0] + 0.1, pad_top)
+    # tie row over the mirror, joined to both VSS drains and to the dummies
+    xl = left - DEVICE_GAP - spare["width"]
+    xr = left + len(MIRROR_ORDER) * pitch
+    tie_y = pad[3] + MIRROR_TAP_GAP
+    tap(cell, "ptap1", xl, xr + spare["width"], tie_y)
+    for name in ("XM7B", "XM8B"):
+        x0, y0, x1, y1 = bars[name]["middle"]
+        box(cell, METAL[1], x0, y1, x1, tie_y + TAP / 2)
+    dummy(cell, "mirror_dummy", xl, MIRROR_Y, tap_y + 0.5, tie_y + TAP / 2)
+    dummy(cell, "mirror_dummy", xr, MIRROR_Y, tap_y + 0.5, tie_y + TAP / 2)
+    x0, y0, x1, y1 = b8b["middle"]
+    box(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, y0, x0, y1)
 
-    # cascodes, drains down onto the mirror pads
+    # cascodes over the tie, drains on Metal2 down to XM7A and across to XM8A
     c5 = mos(cell, "cascode", xc - CENTRE_GAP / 2 - cascode["width"], CASCODE_Y, flip=True)
     c6 = mos(cell, "cascode", xc + CENTRE_GAP / 2, CASCODE_Y, flip=True)
-    for upper, lower in ((c5, b7a), (c6, b8a)):
-        box(cell, METAL[1], upper["middle"][0], lower["middle"][1], upper["middle"][2], upper["middle"][3])
+    drains = centre(c5["middle"])
+    x5 = (c5["middle"][0] + c5["middle"][2]) / 2
+    via(cell, x5, drains, 1, 2)
+    via(cell, x5, centre(pad), 1, 2)
+    box(cell, METAL[2], x5 - STUB / 2, centre(pad), x5 + STUB / 2, drains)
+    x6 = (c6["middle"][0] + c6["middle"][2]) / 2
+    x8 = (b8a["middle"][0] + b8a["middle"][2]) / 2
+    via(cell, x6, drains, 1, 2)
+    via(cell, x8, centre(b8a["middle"]), 1, 2)
+    box(cell, METAL[2], x8 - STUB / 2, centre(b8a["middle"]), x8 + STUB / 2, drains)
     landings = {}
-    for net, dx, bars in (("F1", -F_OFFSET, c5), ("F2", F_OFFSET, c6)):
-        landings[net] = centre(bars["ends"])
+    for net, dx, bars_of in (("F1", -F_OFFSET, c5), ("F2", F_OFFSET, c6)):
+        landings[net] = centre(bars_of["ends"])
         via(cell, xc + dx, landings[net], 1, 3)
 
     # PCAS out to its pin
@@ -370,11 +395,10 @@ def draw_mirror(cell, tap_y):
     via(cell, WIDTH - 1.3, centre(g0), 1, 3)
     to_pin(cell, "PCAS", WIDTH - 1.3, centre(g0))
 
-    # N1 out to its pin
+    # N1 along the cascode drains and up to its pin
     n1 = centre(PINS["N1"][1])
-    via(cell, xc + F_OFFSET, N1_TRACK + TRACK / 2, 1, 2)
-    box(cell, METAL[2], xc + F_OFFSET - STUB / 2, N1_TRACK, N1_X + SPINE, N1_TRACK + TRACK)
-    box(cell, METAL[2], N1_X, N1_TRACK, N1_X + SPINE, n1 + STUB / 2)
+    box(cell, METAL[2], x6 - STUB / 2, drains - TRACK / 2, N1_X + SPINE, drains + TRACK / 2)
+    box(cell, METAL[2], N1_X, drains - TRACK / 2, N1_X + SPINE, n1 + STUB / 2)
     via(cell, N1_X + SPINE / 2, n1, 2, 3)
     to_pin(cell, "N1", N1_X + SPINE / 2, n1)
     return landings
