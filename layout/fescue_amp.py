@@ -11,7 +11,7 @@ import gdstk
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import pcells  # noqa: E402
-from draw import BOUNDARY, CONT, GATPOLY, METAL, METAL_NAMES, NWELL, PIN, TEXT, VIA, box, port, via  # noqa: E402
+from draw import BOUNDARY, CONT, GATPOLY, METAL, METAL_NAMES, NWELL, PIN, TEXT, VIA, box, check_active, check_frame, port, via  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 GDS = os.path.join(ROOT, "build", "gds", "fescue_amp.gds")
@@ -373,6 +373,8 @@ def main():
     damping(top)
     compensation(top)
     buses(top)
+    check_active(top)
+    check_frame(top, RIGHT, TOP)
 
     # write the library
     library.add(top, *top.dependencies(True))

@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells  # noqa: E402
-from draw import ACTIV, CONT, GATPOLY, METAL, METAL_NAMES, NWELL, PIN, PSD, THICK_GATE_OX, box, port, via  # noqa: E402
+from draw import ACTIV, CONT, GATPOLY, METAL, METAL_NAMES, NWELL, PIN, PSD, THICK_GATE_OX, box, check_active, check_frame, port, via  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "fescue_stage1.gds")
@@ -53,15 +53,15 @@ PLATE = 9.0
 
 # Pair block
 PAIR_X = 9.5
-PAIR_PITCH = 36.0
+PAIR_SPACE = 1.2
 PAIR_GATE_DROP = 1.6
 PAIR_DRAIN_PAD = 1.6
 PAIR_TAPS_Y = 7.7
-ROW_PITCH = 17.6
 TAP = 1.0
 TAP_GAP = 0.6
 PAIR_ROWS = ["ABBAAB", "BAABBA", "BAABBA", "ABBAAB"]
-UNIT_VIAS = [2.0 + 4.3 * k for k in range(8)]
+UNIT_VIA_COUNT = 8
+UNIT_VIA_INSET = 1.66
 GATE_SPINES = {"INP": 1.5, "INN": 2.9}
 SPINE = 0.6
 VSS_LINE = 2.0
@@ -207,17 +207,35 @@ def pin(cell, name):
     port(cell, name, METAL_NAMES[metal], *corners)
 
 
+def row_pitch():
+    """Tap, gate bar and drop, unit, drain pad and the two gaps to the taps"""
+    stack = BAR_GAP + BAR + POLY_GAP + POLY_BAR + PAIR_GATE_DROP
+    return TAP + 2 * TAP_GAP + stack + device("pair")["height"] + BAR_GAP + PAIR_DRAIN_PAD
+
+
+def pair_pitch():
+    return device("pair")["width"] + PAIR_SPACE
+
+
 def pair_centre():
-    return PAIR_X + (len(PAIR_ROWS[0]) * PAIR_PITCH - (PAIR_PITCH - device("pair")["width"])) / 2
+    return PAIR_X + (len(PAIR_ROWS[0]) * pair_pitch() - PAIR_SPACE) / 2
+
+
+def unit_vias():
+    """x of the track vias along a pair unit, spread evenly over its gate fingers"""
+    gates = device("pair")["gates"]
+    first, last = gates[0][0] + UNIT_VIA_INSET, gates[-1][1] - UNIT_VIA_INSET
+    step = (last - first) / (UNIT_VIA_COUNT - 1)
+    return [round(first + k * step, 3) for k in range(UNIT_VIA_COUNT)]
 
 
 def draw_pair(cell):
     """Input pair rows with their taps, tracks and spines"""
     unit = device("pair")
     spare = device("pair_dummy")
-    gap = PAIR_PITCH - unit["width"]
+    gap = PAIR_SPACE
     count = len(PAIR_ROWS[0])
-    right = PAIR_X + count * PAIR_PITCH - gap
+    right = PAIR_X + count * pair_pitch() - gap
     xc = pair_centre()
     left_x = PAIR_X - gap - spare["width"]
     right_x = right + gap
@@ -228,14 +246,14 @@ def draw_pair(cell):
 
     # ptap strips between rows, each under a Metal2 shield
     for k in range(len(PAIR_ROWS) + 1):
-        y = PAIR_TAPS_Y + k * ROW_PITCH
+        y = PAIR_TAPS_Y + k * row_pitch()
         tap(cell, "ptap1", tap_x0, tap_x1, y)
         box(cell, METAL[2], tap_x0, y + 0.2, tap_x1, y + TAP - 0.2)
         for j in range(int((tap_x1 - tap_x0 - 2 * VSS_LINE - 4.0) // 10) + 1):
             via(cell, tap_x0 + VSS_LINE + 2.0 + 10 * j, y + TAP / 2, 1, 2)
 
     for r, order in enumerate(PAIR_ROWS):
-        y = PAIR_TAPS_Y + TAP + TAP_GAP + BAR_GAP + BAR + POLY_GAP + POLY_BAR + PAIR_GATE_DROP + r * ROW_PITCH
+        y = PAIR_TAPS_Y + TAP + TAP_GAP + BAR_GAP + BAR + POLY_GAP + POLY_BAR + PAIR_GATE_DROP + r * row_pitch()
         swap = r % 2 == 1
         gate_upper = y - BAR_GAP - BAR - POLY_GAP - POLY_BAR - 0.2 - TRACK
         gate_lower = gate_upper - TRACK - 0.3
@@ -247,10 +265,10 @@ def draw_pair(cell):
 
         # units
         for k, side in enumerate(order):
-            x = PAIR_X + k * PAIR_PITCH
+            x = PAIR_X + k * pair_pitch()
             mos(cell, "pair", x, y, pad=PAIR_DRAIN_PAD, drop=PAIR_GATE_DROP)
             gate_net, drain_net = ("INN", "F1") if side == "A" else ("INP", "F2")
-            for dx in UNIT_VIAS:
+            for dx in unit_vias():
                 via(cell, x + dx, tracks[gate_net] + TRACK / 2, 1, 2)
                 via(cell, x + dx, tracks[drain_net] + TRACK / 2, 1, 2)
 
@@ -277,7 +295,7 @@ def draw_pair(cell):
         rows.append({"y": y, "tracks": tracks})
 
     # VSS lines joining taps and dummies
-    top = PAIR_TAPS_Y + len(PAIR_ROWS) * ROW_PITCH + TAP
+    top = PAIR_TAPS_Y + len(PAIR_ROWS) * row_pitch() + TAP
     for x0, x1 in vss_lines:
         box(cell, METAL[1], x0, PAIR_TAPS_Y, x1, top)
         box(cell, METAL[2], x0, 0, x1, PAIR_TAPS_Y + TAP)
@@ -500,11 +518,13 @@ def draw_stage1():
 
     rows = draw_pair(cell)
     draw_tail(cell, rows)
-    tap_y = PAIR_TAPS_Y + len(PAIR_ROWS) * ROW_PITCH
+    tap_y = PAIR_TAPS_Y + len(PAIR_ROWS) * row_pitch()
     draw_f_lines(cell, rows, draw_mirror(cell, tap_y), draw_sources(cell))
 
     for name in PINS:
         pin(cell, name)
+    check_active(cell)
+    check_frame(cell, WIDTH, HEIGHT)
     return cell
 
 
