@@ -97,6 +97,22 @@ def rects(cell, layer):
     return sorted({(round(a[0], 3), round(a[1], 3), round(b[0], 3), round(b[1], 3)) for a, b in found})
 
 
+# Size table
+
+def size_table():
+    """Every drawn device of the core by its path in the schematic: model, w and l (um) and ng.
+    Ra's l is its model length, (b + 1) l + b (2 w / 1.85 + ps)."""
+    table = {"XS1/" + name: sizes for name, sizes in stage1.size_table().items()}
+    for name, kind, w, l, ng, *nets in NMOS_ROW + PMOS_ROW:
+        table[name] = (stage1.MODELS[kind], w, l, ng)
+    w, l, bends, ps = (float(RA[key].rstrip("u")) for key in ("w", "l", "b", "ps"))
+    table["XS23/XRA"] = ("rppd", w, (bends + 1) * l + bends * (2 * w / 1.85 + ps), 1)
+    table["XS23/XCA"] = ("cap_cmim", CA, CA, 1)
+    for name in ("XCCA", "XCCB"):
+        table[name] = ("cap_cmim", CC, CC, 1)
+    return table
+
+
 # Kit cells
 
 CELLS = {}

@@ -95,7 +95,32 @@ SOURCE_TAP_AFTER = 2
 SOURCE_TAP_STEP = 1.6
 SOURCE_SPINES = {"S3B": 1.5, "S4A": 3.5, "S4B": -5.5, "S3A": -3.5, "PB": -1.5}
 
+# Kit models of the PCells
+MODELS = {"nmosHV": "sg13_hv_nmos", "nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
 _devices = {}
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+def size_table():
+    """Every drawn device of stage 1 by its schematic name: model, w and l (um) and ng"""
+    sides = {"A": "XM1", "B": "XM2"}
+    units = {side: 0 for side in sides}
+    drawn = {"tail": ["XM0"], "mirror": MIRROR_ORDER, "cascode": ["XM5", "XM6"],
+             "source": [row[0] for row in SOURCE_ROWS], "pair": []}
+    for order in PAIR_ROWS:
+        for side in order:
+            drawn["pair"].append(sides[side] + chr(ord("A") + units[side]))
+            units[side] += 1
+    table = {}
+    for key, names in drawn.items():
+        kind, params = DEVICES[key]
+        for name in names:
+            table[name] = (MODELS[kind], microns(params["w"]), microns(params["l"]), int(params["ng"]))
+    return table
 
 
 def device(key):
