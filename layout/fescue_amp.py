@@ -301,6 +301,8 @@ def supplies(cell):
 # Damping network
 
 def damping(cell):
+    # The extraction leaves Ra's body on a floating node of its own, 22.4 fF to VSS and 23.6 fF
+    # in all. Lumped, half of the body loads each end, about 11 fF on N2 and 11 fF on NA.
     resistor = kit_cell("rppd", **RA)
     ox, oy = LEFT + RA_ORIGIN[0], RA_ORIGIN[1]
     cell.add(gdstk.Reference(resistor, (ox, oy), rotation=math.pi))

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import sys
 
 import klayout.db as db
@@ -38,7 +39,7 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 def fail(message):
-    sys.exit(f"rules.py: error: {message}")
+    sys.exit(f"{os.path.basename(sys.argv[0])}: error: {message}")
 
 
 def read_top_cell(path, name):
