@@ -206,6 +206,8 @@ def mirror(nets, layout, cell):
                     changed = True
         halves[name] = members
         print(f"mirror: {len(members)} fingers on the {name}", flush=True)
+        if not members:
+            fail(f"the mirror has no finger on the {name}")
     if set(map(str, halves["N1 side"])) & set(map(str, halves["diode side"])):
         fail("the mirror's two halves share a finger")
     if len(halves["N1 side"]) + len(halves["diode side"]) != len(mirror_fingers):
