@@ -37,8 +37,8 @@ STRAP = 2.0
 NTAP_Y = TOP - 2.0
 NWELL_Y = (TOP - 18.5, TOP - 0.4)
 
-# Space between the extents of neighbouring PCells in a row: Act.b asks 0.21 um, and the rest
-# lets the Metal1 gate bars of two nets end between the devices
+# Space between the extents of neighbouring PCells in a row. Act.b asks only 0.21 um, but at
+# 1.0 um the Metal2 drops of two neighbours on different nets came closer than drop() allows.
 ROW_SPACE = 1.7
 
 # Horizontal Metal3 buses between the rows, and the Metal2 trunks from the stage 1 pins
