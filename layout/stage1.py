@@ -8,17 +8,17 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells  # noqa: E402
-from draw import ACTIV, CONT, GATPOLY, METAL, METAL_NAMES, NWELL, PIN, PSD, THICK_GATE_OX, box, port, via  # noqa: E402
+from draw import ACTIV, CONT, GATPOLY, METAL, METAL_NAMES, NWELL, PIN, PSD, THICK_GATE_OX, box, check_active, check_frame, port, via  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "fescue_stage1.gds")
 
 # Frame and pins (um, origin at the lower-left corner)
 WIDTH = 235.0
-HEIGHT = 168.0
+HEIGHT = 170.5
 RAIL = 3.0
 PINS = {
-    "VDD": ("Metal2", (0.0, 165.0, 235.0, 168.0)),
+    "VDD": ("Metal2", (0.0, 167.5, 235.0, 170.5)),
     "VSS": ("Metal2", (0.0, 0.0, 235.0, 3.0)),
     "INP": ("Metal2", (0.0, 5.0, 1.0, 5.6)),
     "INN": ("Metal2", (0.0, 6.2, 1.0, 6.8)),
@@ -32,7 +32,7 @@ PINS = {
 DEVICES = {
     "pair": ("nmosHV", {"w": "250u", "l": "1u", "ng": "25"}),
     "pair_dummy": ("nmosHV", {"w": "10u", "l": "1u", "ng": "1"}),
-    "tail": ("nmos", {"w": "24u", "l": "4u", "ng": "24"}),
+    "tail": ("nmos", {"w": "48u", "l": "4u", "ng": "48"}),
     "mirror": ("nmos", {"w": "15u", "l": "10u", "ng": "2"}),
     "mirror_dummy": ("nmos", {"w": "7.5u", "l": "10u", "ng": "1"}),
     "source": ("pmos", {"w": "135u", "l": "10u", "ng": "18"}),
@@ -53,15 +53,15 @@ PLATE = 9.0
 
 # Pair block
 PAIR_X = 9.5
-PAIR_PITCH = 36.0
+PAIR_SPACE = 1.2
 PAIR_GATE_DROP = 1.6
 PAIR_DRAIN_PAD = 1.6
 PAIR_TAPS_Y = 7.7
-ROW_PITCH = 17.6
 TAP = 1.0
 TAP_GAP = 0.6
 PAIR_ROWS = ["ABBAAB", "BAABBA", "BAABBA", "ABBAAB"]
-UNIT_VIAS = [2.0 + 4.3 * k for k in range(8)]
+UNIT_VIA_COUNT = 8
+UNIT_VIA_INSET = 1.66
 GATE_SPINES = {"INP": 1.5, "INN": 2.9}
 SPINE = 0.6
 VSS_LINE = 2.0
@@ -74,15 +74,20 @@ F_OFFSET = 4.0
 NB_X = 230.9
 
 # Mirror and cascodes
+# The mirror's four devices alternate 8B 7A 7B 8A, so both halves share one centroid, and a
+# substrate tie row keeps their Activ 3.5 um from the cascodes' n-well. Well proximity is in
+# neither the model nor the extraction, and C1, on whose level the common-mode null rests, sits here.
 MIRROR_Y = 81.9
-CASCODE_Y = 91.2
+MIRROR_ORDER = ["XM8B", "XM7A", "XM7B", "XM8A"]
+MIRROR_TAP_GAP = 0.6
+CASCODE_Y = 93.7
 CENTRE_GAP = 3.0
 DEVICE_GAP = 0.6
 N1_X = 212.0
-N1_TRACK = 90.0
+DIODE_X = 0.5
 
 # Folded sources, bottom row first: name, ends net, middle net
-SOURCE_Y = 101.4
+SOURCE_Y = 103.9
 SOURCE_PITCH = 10.6
 SOURCE_ROWS = [("XM4A", "S4A", "F2"), ("XM3A", "S3A", "F1"), ("XM3B", "S3B", "S3A"),
                ("XM4B", "S4B", "S4A"), ("XM4C", "VDD", "S4B"), ("XM3C", "VDD", "S3B")]
@@ -90,7 +95,32 @@ SOURCE_TAP_AFTER = 2
 SOURCE_TAP_STEP = 1.6
 SOURCE_SPINES = {"S3B": 1.5, "S4A": 3.5, "S4B": -5.5, "S3A": -3.5, "PB": -1.5}
 
+# Kit models of the PCells
+MODELS = {"nmosHV": "sg13_hv_nmos", "nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
 _devices = {}
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+def size_table():
+    """Every drawn device of stage 1 by its schematic name: model, w and l (um) and ng"""
+    sides = {"A": "XM1", "B": "XM2"}
+    units = {side: 0 for side in sides}
+    drawn = {"tail": ["XM0"], "mirror": MIRROR_ORDER, "cascode": ["XM5", "XM6"],
+             "source": [row[0] for row in SOURCE_ROWS], "pair": []}
+    for order in PAIR_ROWS:
+        for side in order:
+            drawn["pair"].append(sides[side] + chr(ord("A") + units[side]))
+            units[side] += 1
+    table = {}
+    for key, names in drawn.items():
+        kind, params = DEVICES[key]
+        for name in names:
+            table[name] = (MODELS[kind], microns(params["w"]), microns(params["l"]), int(params["ng"]))
+    return table
 
 
 def device(key):
@@ -202,17 +232,35 @@ def pin(cell, name):
     port(cell, name, METAL_NAMES[metal], *corners)
 
 
+def row_pitch():
+    """Tap, gate bar and drop, unit, drain pad and the two gaps to the taps"""
+    stack = BAR_GAP + BAR + POLY_GAP + POLY_BAR + PAIR_GATE_DROP
+    return TAP + 2 * TAP_GAP + stack + device("pair")["height"] + BAR_GAP + PAIR_DRAIN_PAD
+
+
+def pair_pitch():
+    return device("pair")["width"] + PAIR_SPACE
+
+
 def pair_centre():
-    return PAIR_X + (len(PAIR_ROWS[0]) * PAIR_PITCH - (PAIR_PITCH - device("pair")["width"])) / 2
+    return PAIR_X + (len(PAIR_ROWS[0]) * pair_pitch() - PAIR_SPACE) / 2
+
+
+def unit_vias():
+    """x of the track vias along a pair unit, spread evenly over its gate fingers"""
+    gates = device("pair")["gates"]
+    first, last = gates[0][0] + UNIT_VIA_INSET, gates[-1][1] - UNIT_VIA_INSET
+    step = (last - first) / (UNIT_VIA_COUNT - 1)
+    return [round(first + k * step, 3) for k in range(UNIT_VIA_COUNT)]
 
 
 def draw_pair(cell):
     """Input pair rows with their taps, tracks and spines"""
     unit = device("pair")
     spare = device("pair_dummy")
-    gap = PAIR_PITCH - unit["width"]
+    gap = PAIR_SPACE
     count = len(PAIR_ROWS[0])
-    right = PAIR_X + count * PAIR_PITCH - gap
+    right = PAIR_X + count * pair_pitch() - gap
     xc = pair_centre()
     left_x = PAIR_X - gap - spare["width"]
     right_x = right + gap
@@ -223,14 +271,14 @@ def draw_pair(cell):
 
     # ptap strips between rows, each under a Metal2 shield
     for k in range(len(PAIR_ROWS) + 1):
-        y = PAIR_TAPS_Y + k * ROW_PITCH
+        y = PAIR_TAPS_Y + k * row_pitch()
         tap(cell, "ptap1", tap_x0, tap_x1, y)
         box(cell, METAL[2], tap_x0, y + 0.2, tap_x1, y + TAP - 0.2)
         for j in range(int((tap_x1 - tap_x0 - 2 * VSS_LINE - 4.0) // 10) + 1):
             via(cell, tap_x0 + VSS_LINE + 2.0 + 10 * j, y + TAP / 2, 1, 2)
 
     for r, order in enumerate(PAIR_ROWS):
-        y = PAIR_TAPS_Y + TAP + TAP_GAP + BAR_GAP + BAR + POLY_GAP + POLY_BAR + PAIR_GATE_DROP + r * ROW_PITCH
+        y = PAIR_TAPS_Y + TAP + TAP_GAP + BAR_GAP + BAR + POLY_GAP + POLY_BAR + PAIR_GATE_DROP + r * row_pitch()
         swap = r % 2 == 1
         gate_upper = y - BAR_GAP - BAR - POLY_GAP - POLY_BAR - 0.2 - TRACK
         gate_lower = gate_upper - TRACK - 0.3
@@ -242,10 +290,10 @@ def draw_pair(cell):
 
         # units
         for k, side in enumerate(order):
-            x = PAIR_X + k * PAIR_PITCH
+            x = PAIR_X + k * pair_pitch()
             mos(cell, "pair", x, y, pad=PAIR_DRAIN_PAD, drop=PAIR_GATE_DROP)
             gate_net, drain_net = ("INN", "F1") if side == "A" else ("INP", "F2")
-            for dx in UNIT_VIAS:
+            for dx in unit_vias():
                 via(cell, x + dx, tracks[gate_net] + TRACK / 2, 1, 2)
                 via(cell, x + dx, tracks[drain_net] + TRACK / 2, 1, 2)
 
@@ -272,7 +320,7 @@ def draw_pair(cell):
         rows.append({"y": y, "tracks": tracks})
 
     # VSS lines joining taps and dummies
-    top = PAIR_TAPS_Y + len(PAIR_ROWS) * ROW_PITCH + TAP
+    top = PAIR_TAPS_Y + len(PAIR_ROWS) * row_pitch() + TAP
     for x0, x1 in vss_lines:
         box(cell, METAL[1], x0, PAIR_TAPS_Y, x1, top)
         box(cell, METAL[2], x0, 0, x1, PAIR_TAPS_Y + TAP)
@@ -321,46 +369,66 @@ def draw_tail(cell, rows):
 
 
 def draw_mirror(cell, tap_y):
-    """Mirror row on the centre line, the cascodes over it and the strap between them"""
+    """Mirror row on the centre line, the tie row over it and the cascodes above the tie"""
     mirror, spare, cascode = device("mirror"), device("mirror_dummy"), device("cascode")
     xc = pair_centre()
     width = mirror["width"]
-    x7a = xc - CENTRE_GAP / 2 - width
-    x7b = x7a - DEVICE_GAP - width
-    x8a = xc + CENTRE_GAP / 2
-    x8b = x8a + width + DEVICE_GAP
-    b7b, b7a, b8a, b8b = [mos(cell, "mirror", x, MIRROR_Y) for x in (x7b, x7a, x8a, x8b)]
+    pitch = width + DEVICE_GAP
+    left = xc - (len(MIRROR_ORDER) * pitch - DEVICE_GAP) / 2
+    bars = {name: mos(cell, "mirror", left + k * pitch, MIRROR_Y) for k, name in enumerate(MIRROR_ORDER)}
+    outer_left, outer_right = bars[MIRROR_ORDER[0]], bars[MIRROR_ORDER[-1]]
 
-    # S7, S8 and the common gate C1
-    for left, right in ((b7b, b7a), (b8a, b8b)):
-        box(cell, METAL[1], left["ends"][0], left["ends"][1], right["ends"][2], right["ends"][3])
-    g0, g1 = b7b["gate"], b8b["gate"]
+    # common gate C1 under the row
+    g0, g1 = outer_left["gate"], outer_right["gate"]
     box(cell, METAL[1], g0[0], g0[1], g1[2], g1[3])
     box(cell, GATPOLY, g0[0], g0[1], g1[2], g1[3])
+
+    # S7 between the inner pair, S8 on Metal2 between the outer pair
+    b7a, b7b, b8a, b8b = bars["XM7A"], bars["XM7B"], bars["XM8A"], bars["XM8B"]
+    inner = sorted((b7a["ends"], b7b["ends"]))
+    box(cell, METAL[1], inner[0][0], inner[0][1], inner[1][2], inner[1][3])
+    s8 = centre(b8a["ends"])
+    ends = sorted((b8a["ends"], b8b["ends"]))
+    for bar in ends:
+        via(cell, (bar[0] + bar[2]) / 2, s8, 1, 2)
+    box(cell, METAL[2], (ends[0][0] + ends[0][2]) / 2, s8 - STUB / 2, (ends[1][0] + ends[1][2]) / 2, s8 + STUB / 2)
+
+    # diode: the gate up to the drain of XM7A on Metal3, clear of the F1 line
     pad = b7a["middle"]
-    box(cell, METAL[1], pad[2], pad[1], xc - 0.3, pad[3])
-    link = xc - 0.65
-    via(cell, link, (g0[1] + g0[3]) / 2, 1, 2)
-    via(cell, link, (pad[1] + pad[3]) / 2, 1, 2)
-    box(cell, METAL[2], link - STUB / 2, (g0[1] + g0[3]) / 2, link + STUB / 2, (pad[1] + pad[3]) / 2)
+    diode = pad[0] + DIODE_X
+    via(cell, diode, centre(g0), 1, 3)
+    via(cell, diode, centre(pad), 1, 3)
+    box(cell, METAL[3], diode - STUB / 2, centre(g0), diode + STUB / 2, centre(pad))
 
-    # dummies tied to VSS through the tap below
-    pad_top = b7b["middle"][3]
-    xl = x7b - DEVICE_GAP - spare["width"]
-    xr = x8b + width + DEVICE_GAP
-    dummy(cell, "mirror_dummy", xl, MIRROR_Y, tap_y + 0.5, pad_top)
-    dummy(cell, "mirror_dummy", xr, MIRROR_Y, tap_y + 0.5, pad_top)
-    box(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, b7b["middle"][1], b7b["middle"][0], pad_top)
-    box(cell, METAL[1], b8b["middle"][2], b8b["middle"][1], xr + spare["strips"][0][0] + 0.1, pad_top)
+    # tie row over the mirror, joined to both VSS drains and to the dummies
+    xl = left - DEVICE_GAP - spare["width"]
+    xr = left + len(MIRROR_ORDER) * pitch
+    tie_y = pad[3] + MIRROR_TAP_GAP
+    tap(cell, "ptap1", xl, xr + spare["width"], tie_y)
+    for name in ("XM7B", "XM8B"):
+        x0, y0, x1, y1 = bars[name]["middle"]
+        box(cell, METAL[1], x0, y1, x1, tie_y + TAP / 2)
+    dummy(cell, "mirror_dummy", xl, MIRROR_Y, tap_y + 0.5, tie_y + TAP / 2)
+    dummy(cell, "mirror_dummy", xr, MIRROR_Y, tap_y + 0.5, tie_y + TAP / 2)
+    x0, y0, x1, y1 = b8b["middle"]
+    box(cell, METAL[1], xl + spare["strips"][-1][1] - 0.1, y0, x0, y1)
 
-    # cascodes, drains down onto the mirror pads
+    # cascodes over the tie, drains on Metal2 down to XM7A and across to XM8A
     c5 = mos(cell, "cascode", xc - CENTRE_GAP / 2 - cascode["width"], CASCODE_Y, flip=True)
     c6 = mos(cell, "cascode", xc + CENTRE_GAP / 2, CASCODE_Y, flip=True)
-    for upper, lower in ((c5, b7a), (c6, b8a)):
-        box(cell, METAL[1], upper["middle"][0], lower["middle"][1], upper["middle"][2], upper["middle"][3])
+    drains = centre(c5["middle"])
+    x5 = (c5["middle"][0] + c5["middle"][2]) / 2
+    via(cell, x5, drains, 1, 2)
+    via(cell, x5, centre(pad), 1, 2)
+    box(cell, METAL[2], x5 - STUB / 2, centre(pad), x5 + STUB / 2, drains)
+    x6 = (c6["middle"][0] + c6["middle"][2]) / 2
+    x8 = (b8a["middle"][0] + b8a["middle"][2]) / 2
+    via(cell, x6, drains, 1, 2)
+    via(cell, x8, centre(b8a["middle"]), 1, 2)
+    box(cell, METAL[2], x8 - STUB / 2, centre(b8a["middle"]), x8 + STUB / 2, drains)
     landings = {}
-    for net, dx, bars in (("F1", -F_OFFSET, c5), ("F2", F_OFFSET, c6)):
-        landings[net] = centre(bars["ends"])
+    for net, dx, bars_of in (("F1", -F_OFFSET, c5), ("F2", F_OFFSET, c6)):
+        landings[net] = centre(bars_of["ends"])
         via(cell, xc + dx, landings[net], 1, 3)
 
     # PCAS out to its pin
@@ -370,11 +438,10 @@ def draw_mirror(cell, tap_y):
     via(cell, WIDTH - 1.3, centre(g0), 1, 3)
     to_pin(cell, "PCAS", WIDTH - 1.3, centre(g0))
 
-    # N1 out to its pin
+    # N1 along the cascode drains and up to its pin
     n1 = centre(PINS["N1"][1])
-    via(cell, xc + F_OFFSET, N1_TRACK + TRACK / 2, 1, 2)
-    box(cell, METAL[2], xc + F_OFFSET - STUB / 2, N1_TRACK, N1_X + SPINE, N1_TRACK + TRACK)
-    box(cell, METAL[2], N1_X, N1_TRACK, N1_X + SPINE, n1 + STUB / 2)
+    box(cell, METAL[2], x6 - STUB / 2, drains - TRACK / 2, N1_X + SPINE, drains + TRACK / 2)
+    box(cell, METAL[2], N1_X, drains - TRACK / 2, N1_X + SPINE, n1 + STUB / 2)
     via(cell, N1_X + SPINE / 2, n1, 2, 3)
     to_pin(cell, "N1", N1_X + SPINE / 2, n1)
     return landings
@@ -476,11 +543,13 @@ def draw_stage1():
 
     rows = draw_pair(cell)
     draw_tail(cell, rows)
-    tap_y = PAIR_TAPS_Y + len(PAIR_ROWS) * ROW_PITCH
+    tap_y = PAIR_TAPS_Y + len(PAIR_ROWS) * row_pitch()
     draw_f_lines(cell, rows, draw_mirror(cell, tap_y), draw_sources(cell))
 
     for name in PINS:
         pin(cell, name)
+    check_active(cell)
+    check_frame(cell, WIDTH, HEIGHT)
     return cell
 
 
