@@ -243,6 +243,66 @@ def test_worst_of_samples():
     assert worst_of_samples(values[::-1], lower_is_worse=False) == 7.5
 
 
+# Extreme placed first, in the middle and last
+PLACES = {"first": 0, "middle": 2, "last": 4}
+
+
+def placed(extreme, place):
+    values = [5.0, 6.0, 4.0, 5.5]
+    values.insert(PLACES[place], extreme)
+    return values
+
+
+@pytest.mark.parametrize("place", sorted(PLACES))
+def test_worst_of_samples_finds_the_lowest_wherever_it_is(place):
+    values = placed(-3.0, place)
+    print("lower is worse, lowest", place, values)
+    assert worst_of_samples(values) == -3.0
+
+
+@pytest.mark.parametrize("place", sorted(PLACES))
+def test_worst_of_samples_finds_the_highest_wherever_it_is(place):
+    values = placed(9.0, place)
+    print("higher is worse, highest", place, values)
+    assert worst_of_samples(values, lower_is_worse=False) == 9.0
+
+
+# Keys in sorted order: ff_hot, ss_cold, tt, zz_last; the extreme never sits on ff_hot alone
+KEY_PLACES = {"second": "ss_cold", "third": "tt", "last": "zz_last"}
+
+
+def corner_figures(extreme, key):
+    figures = {"tt": 5.0, "zz_last": 5.5, "ff_hot": 6.0, "ss_cold": 4.5}
+    figures[key] = extreme
+    return figures
+
+
+@pytest.mark.parametrize("place", sorted(KEY_PLACES))
+def test_worst_picks_the_lowest_key_off_the_first_sorted(place):
+    key = KEY_PLACES[place]
+    figures = corner_figures(-2.0, key)
+    print("lower is worse on", key, figures)
+    assert worst(figures) == (key, -2.0)
+    assert worst(dict(reversed(list(figures.items())))) == (key, -2.0)
+
+
+@pytest.mark.parametrize("place", sorted(KEY_PLACES))
+def test_worst_picks_the_highest_key_off_the_first_sorted(place):
+    key = KEY_PLACES[place]
+    figures = corner_figures(8.0, key)
+    print("higher is worse on", key, figures)
+    assert worst(figures, lower_is_worse=False) == (key, 8.0)
+    assert worst(dict(reversed(list(figures.items()))), lower_is_worse=False) == (key, 8.0)
+
+
+def test_worst_picks_the_first_sorted_key_when_it_is_the_extreme():
+    figures = corner_figures(-2.0, "ff_hot")
+    assert worst(figures) == ("ff_hot", -2.0)
+    figures = corner_figures(8.0, "ff_hot")
+    assert worst(figures, lower_is_worse=False) == ("ff_hot", 8.0)
+    print("first sorted key when it holds the extreme")
+
+
 def test_missing_file_raises(tmp_path):
     with pytest.raises(MeasurementError, match="missing.dat"):
         read_wrdata(tmp_path / "missing.dat")
