@@ -17,11 +17,24 @@ CHANNEL = ROOT / "circuits/fescue_channel.spice"
 FIXTURE = ROOT / "benches/fixture.inc"
 HOLD = ROOT / "benches/hold.inc"
 
+STAGE1 = ROOT / "circuits/fescue_stage1.spice"
+
 SAMPLES = 1000
 SEED = 7
 CM_HZ = 50.0
 GAIN_HZ = 100.0
 BAND_HZ = (1.0, 1000.0)
+
+# Further electrode in one lead for the CMRR
+IMBALANCE_OHM = 51e3
+IMBALANCE_F = 47e-9
+
+# Noise deck around the amplifier alone; its capacitances differ from the channel's arrays on purpose,
+# so that the model's Ctot/Cf scaling is tested by the comparison with the channel's .noise
+DECK_INPUT_F = 10e-12
+DECK_FEEDBACK_F = 0.5e-12
+DECK_SHUNT_N_F = 50e-12
+DECK_SHUNT_P_F = 40.5e-12
 
 
 class SimulationError(Exception):
@@ -98,8 +111,12 @@ Xref vdd vref reference
 Vbody body 0 dc {{vdd/2}} ac 0
 Vp skinp body dc 0.3 ac 0
 Vn skinn body dc 0 ac 0
-Xep skinp inp electrode
-Xen skinn inn electrode
+Xep skinp leadp electrode
+Xen skinn leadn electrode
+Rextrap leadp inp 1m noisy=0
+Cextrap leadp inp 1p
+Rextran leadn inn 1m noisy=0
+Cextran leadn inn 1p
 Xrange range level value=0
 Xsettle settle level value=0
 Xdut vdd 0 inp inn vref range settle out fescue_channel
@@ -151,8 +168,44 @@ def is_stage1(net):
     return net.startswith("xdut.xa.xs1")
 
 
+def drawn_pair():
+    """Drawn units and fingers of each side of the input pair, from the first stage's schematic."""
+    stage = netlist.read_files([STAGE1]).get("fescue_stage1")
+    if stage is None:
+        raise model.ModelError(f"fescue_stage1 not found in {STAGE1.name}")
+    sides = {}
+    for element in stage.elements:
+        if element.cell == "sg13_hv_nmos" and len(element.nodes) == 4 and element.nodes[1] in ("inn", "inp"):
+            units, fingers = sides.get(element.nodes[1], (0, 0))
+            sides[element.nodes[1]] = (units + 1, fingers + round(netlist.parse_value(element.params.get("ng", "1"))))
+    if sorted(sides) != ["inn", "inp"]:
+        raise model.ModelError(f"input pair not found in {STAGE1.name}")
+    return {"xdut.xn": sides["inn"], "xdut.xp": sides["inp"]}
+
+
+def fingers_of(leaf):
+    return round(leaf.number("ng")) if "ng" in leaf.params else 1
+
+
+def pair_scales(fingers, units):
+    """Factor from the step of every finger at once to one sigma of k, on the worse of two bases.
+
+    Per finger, each finger draws its own l and w, as the extraction does. Per drawn unit, each
+    schematic instance draws one l for all its fingers and one w of 3 nm on its whole width.
+    """
+    per_finger = 1 / math.sqrt(fingers)
+    per_unit = {"l": 1 / math.sqrt(units), "w": math.sqrt(units) / fingers}
+    scales, bases = {}, {}
+    for parameter in ("l", "w"):
+        unit_worse = per_unit[parameter] > per_finger
+        scales[parameter] = per_unit[parameter] if unit_worse else per_finger
+        bases[parameter] = "drawn unit" if unit_worse else "finger"
+    return scales, bases
+
+
 def matched_classes(leaves, matching):
     """Groups of identical parallel devices that set k: the first stage and the pseudo-resistors."""
+    drawn = drawn_pair()
     groups = {}
     for leaf in leaves:
         if not leaf.is_mos:
@@ -163,22 +216,33 @@ def matched_classes(leaves, matching):
         channel = tuple(sorted((leaf.nets["d"], leaf.nets["s"])))
         # Each pseudo-resistor device is a group of its own, because the two sides share no nets
         alone = "" if first_stage else leaf.path
-        key = (leaf.kind, leaf.nets["g"], channel, leaf.nets["b"], leaf.number("w"), leaf.number("l"), alone)
+        key = (leaf.kind, leaf.nets["g"], channel, leaf.nets["b"], leaf.number("w"), leaf.number("l"), fingers_of(leaf), alone)
         groups.setdefault(key, []).append(leaf)
 
     classes = []
     for index, (key, devices) in enumerate(sorted(groups.items())):
-        kind, gate, _, _, width, length, _ = key
+        kind, gate, _, _, width, length, ng, _ = key
         pair = gate in ("xdut.xp", "xdut.xn") and kind == "sg13_hv_nmos"
         sigma = model.mos_sigma(kind, width, length, matching)
+        scales = {parameter: 1 / math.sqrt(len(devices)) for parameter in ("delvto", "factuo")}
+        bases = {}
         if pair:
+            units, drawn_fingers = drawn[gate]
+            fingers = len(devices) * ng
+            if fingers != drawn_fingers:
+                raise model.ModelError(f"{gate}: {fingers} pair fingers simulated, {drawn_fingers} drawn in {STAGE1.name}")
+            # Widen every finger by the kit's sigma, so both bases read one step
             steps = {"delvto": (sigma["delvto"], 0.0), "factuo": (1 + sigma["factuo"], 1.0),
-                     "l": (length + sigma["dl"], length), "w": (width + sigma["dw"], width)}
+                     "l": (length + sigma["dl"], length), "w": (width + sigma["dw"] * ng, width)}
+            pair_scale, bases = pair_scales(fingers, units)
+            scales.update(pair_scale)
+            bases["units"], bases["fingers"] = units, fingers
         else:
             steps = {"delvto": (sigma["delvto"], 0.0),
                      "factuo": (1 + model.beta_sigma(kind, width, length, matching), 1.0)}
         label = devices[0].path if len(devices) == 1 else f"{kind} gate {gate}"
-        classes.append({"name": f"c{index:02d}", "label": label, "devices": devices, "steps": steps})
+        classes.append({"name": f"c{index:02d}", "label": label, "devices": devices, "steps": steps,
+                        "scales": scales, "bases": bases})
     return classes
 
 
@@ -246,6 +310,12 @@ def run(header, cells, folder):
     classes = matched_classes(leaves, matching)
     grouped = sum(len(group["devices"]) for group in classes)
     say(f"{corner}: {len(leaves)} elements, {grouped} matched devices in {len(classes)} groups")
+    for group in classes:
+        bases = group["bases"]
+        if bases:
+            say(f"{corner}: mismatch basis of {group['label']}: l per {bases['l']}, w per {bases['w']} "
+                f"({bases['units']} drawn units, {bases['fingers']} fingers, {len(group['devices'])} simulated devices), "
+                f"the worse basis for each")
 
     # Solve the operating point once
     say(f"{corner}: channel operating point")
@@ -257,7 +327,7 @@ def run(header, cells, folder):
     blocks = block_runs(folder, header, cells, leaves, rest, nodes)
     arrays = network(leaves, blocks)
     say(f"{corner}: units at XN {arrays['counts_n']}, at XP {arrays['counts_p']}")
-    amplifier = amplifier_runs(folder, header, cells, rest, nodes, arrays)
+    amplifier = amplifier_runs(folder, header, cells, rest, nodes, blocks["gate_n"])
     channel = channel_runs(folder, header, cells, classes)
 
     figures = assemble(corner, temperature, matching, leaves, classes, blocks, arrays, amplifier, channel, folder)
@@ -366,15 +436,14 @@ echo "gate p $&gatep"
     }
 
 
-def amplifier_runs(folder, header, cells, rest, nodes, arrays):
-    """Loop gain and input noise of the amplifier in closed loop, with the capacitance of the
-    channel's arrays at its inputs and the 20 dB range's feedback.
+def amplifier_runs(folder, header, cells, rest, nodes, gate_n):
+    """Loop gain and input noise of the amplifier alone, closed by its own capacitors.
 
-    In open loop N1 swings far from its closed-loop state and charges the gates through the
-    cascode and the pair's drain overlap, so the input noise read that way is 0.65 dB low.
+    The deck's capacitors are not the channel's, so a wrong Ctot of the channel shows as a noise
+    disagreement instead of cancelling. In open loop N1 swings far from its closed-loop state and
+    charges the gates through the cascode and the pair's drain overlap, so the input noise read
+    that way is 0.65 dB low; the deck's noise gain is therefore kept near the channel's.
     """
-    cinput = arrays["values_p"]["input"]
-    feedback = arrays["cf_20"]
     deck = f"""model amplifier, closed loop
 .include {header}
 .include {cells}
@@ -382,14 +451,14 @@ def amplifier_runs(folder, header, cells, rest, nodes, arrays):
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 ibias pbias fescue_bias
 
-* the arrays' capacitors in lumped form; inductors hold the channel's rest levels and are open from 1 Hz
+* the deck's own capacitors; inductors hold the channel's rest levels and are open from 1 Hz
 Vin source 0 dc 0 ac 1
-Cinput source inp {cinput:.9g}
-Cshuntp inp 0 {arrays['outside_p'] - cinput:.9g}
+Cinput source inp {DECK_INPUT_F:.9g}
+Cshuntp inp 0 {DECK_SHUNT_P_F:.9g}
 Vrestp restp 0 dc {rest['xdut.xp']:.9g}
 Lrestp restp inp 1e20
-Cfeedback out inn {feedback:.9g}
-Cshuntn inn 0 {arrays['outside_n'] - feedback:.9g}
+Cfeedback out inn {DECK_FEEDBACK_F:.9g}
+Cshuntn inn 0 {DECK_SHUNT_N_F:.9g}
 Vshift shifted out dc {rest['xdut.xn'] - rest['out']:.9g}
 Lloop shifted inn 1e20
 Cadc out 0 2p
@@ -424,11 +493,13 @@ wrdata amplifier_ac.txt v(out) v(inp) v(inn)
     if len(noise["frequency"]) != len(response["frequency"]) or not np.allclose(noise["frequency"], response["frequency"]):
         raise SimulationError("amplifier: .ac and .noise are not on one frequency grid")
 
-    # Refer the output noise to the input through the loop's noise gain
+    # Refer the output noise to the input through the deck's own noise gain
+    ctot = DECK_FEEDBACK_F + DECK_SHUNT_N_F + gate_n
     gain = response["v(out)"] / (response["v(inp)"] - response["v(inn)"])
-    loop = gain * feedback / arrays["ctot_n"]
-    noise_gain = np.abs(arrays["ctot_n"] / feedback / (1 + 1 / loop))
-    return {"frequency": response["frequency"], "gain": gain, "noise": noise["onoise_spectrum"] / noise_gain}
+    loop = gain * DECK_FEEDBACK_F / ctot
+    noise_gain = np.abs(ctot / DECK_FEEDBACK_F / (1 + 1 / loop))
+    return {"frequency": response["frequency"], "gain": gain, "noise": noise["onoise_spectrum"] / noise_gain,
+            "ctot": ctot}
 
 
 def channel_runs(folder, header, cells, classes):
@@ -448,6 +519,12 @@ def channel_runs(folder, header, cells, classes):
                 f"ac lin 3 {GAIN_HZ} {GAIN_HZ * 1.2}", "wrdata differential_100.txt v(out) v(skinp) v(skinn)",
                 "alter Vp acmag=0", "alter Vn acmag=0", "alter Vbody acmag=1",
                 f"ac lin 3 {CM_HZ} {CM_HZ * 1.2}", "wrdata common.txt v(out)"]
+
+    # Common mode with a further electrode in one lead, then in the other
+    for lead in ("p", "n"):
+        control += [f"alter Rextra{lead} {IMBALANCE_OHM:g}", f"alter Cextra{lead} {IMBALANCE_F:g}",
+                    f"ac lin 3 {CM_HZ} {CM_HZ * 1.2}", f"wrdata common_extra_{lead}.txt v(out)",
+                    f"alter Rextra{lead} 1m", f"alter Cextra{lead} 1p"]
 
     # Sensitivity of k to one sigma of every device in a group
     for group in classes:
@@ -483,6 +560,7 @@ Itestp 0 xdut.xp dc 0 ac 0"""
         "differential": measure.read_wrdata(folder / "differential.txt"),
         "differential_100": measure.read_wrdata(folder / "differential_100.txt"),
         "common": measure.read_wrdata(folder / "common.txt"),
+        "common_extra": {lead: measure.read_wrdata(folder / f"common_extra_{lead}.txt") for lead in ("p", "n")},
         "admittance_xn": measure.read_wrdata(folder / "admittance_xn.txt"),
         "admittance_xp": measure.read_wrdata(folder / "admittance_xp.txt"),
         "sensitivity": {},
@@ -576,7 +654,7 @@ def assemble(corner, temperature, matching, leaves, classes, blocks, arrays, amp
         for parameter in group["steps"]:
             table = channel["sensitivity"][f"{group['name']}_{parameter}"]
             shifted = measure.value_at(table["frequency"], table["v(out)"], CM_HZ) / gain_dm
-            rows.append((group["label"], parameter, len(group["devices"]), (shifted - k_nominal) / math.sqrt(len(group["devices"]))))
+            rows.append((group["label"], parameter, len(group["devices"]), (shifted - k_nominal) * group["scales"][parameter]))
     device_terms = np.array([row[3] for row in rows])
 
     # Draw the samples
@@ -594,8 +672,20 @@ def assemble(corner, temperature, matching, leaves, classes, blocks, arrays, amp
     k_caps = model.cm_ratio(cin_p, cin_n, sample_cf_40, sample_ctot_p, sample_ctot_n)
     k_caps_nominal = model.cm_ratio(values_p["input"], values_n["input"], cf_40, ctot_p, ctot_n)
     k_devices = draws @ device_terms
-    k_samples = k_nominal + (k_caps - k_caps_nominal) + k_devices
+    k_balanced = k_nominal + (k_caps - k_caps_nominal) + k_devices
+    cmrr_balanced = model.cmrr_db(k_balanced)
+
+    # Add the electrode imbalance on the lead that leaves the lower 1 % point
+    k_extra = {}
+    for lead, table in channel["common_extra"].items():
+        k_extra[lead] = measure.value_at(table["frequency"], table["v(out)"], CM_HZ) / gain_dm - k_nominal
+    lead = measure.worst({lead: measure.lowest_of_best(model.cmrr_db(k_balanced + shift), 0.99)
+                          for lead, shift in k_extra.items()})[0]
+    k_samples = k_balanced + k_extra[lead]
     cmrr = model.cmrr_db(k_samples)
+    moves = ", ".join(f"IN{name.upper()} {shift.real:.3g}{shift.imag:+.3g}j" for name, shift in k_extra.items())
+    say(f"{corner}: electrode imbalance of {IMBALANCE_OHM / 1e3:g} kOhm in parallel with {IMBALANCE_F * 1e9:g} nF "
+        f"in one lead moves k by {moves}; the CMRR figures take it in the IN{lead.upper()} lead, the worse one")
 
     # Gain of both ranges at 100 Hz
     def range_gain(cf, cin_p_value, cin_n_value, ctot_p_value, ctot_n_value):
@@ -637,6 +727,8 @@ def assemble(corner, temperature, matching, leaves, classes, blocks, arrays, amp
         "cmrr_p5_db": measure.lowest_of_best(cmrr, 0.95),
         "cmrr_lowest_db": measure.worst_of_samples(cmrr),
         "cmrr_median_db": float(np.median(cmrr)),
+        "cmrr_balanced_p1_db": measure.lowest_of_best(cmrr_balanced, 0.99),
+        "k_imbalance_abs": float(abs(k_extra[lead])),
         "k_sigma": float(np.std(k_samples.real)),
         "k_sigma_devices": float(np.std(k_devices.real)),
         "k_sigma_caps": float(np.std(k_caps.real)),
@@ -651,6 +743,7 @@ def assemble(corner, temperature, matching, leaves, classes, blocks, arrays, amp
         "transistor_ctot_p_pf": measured_p * 1e12,
         "ctot_error_pct": ctot_error,
         "amplifier_input_pf": gate_n * 1e12,
+        "noise_deck_ctot_pf": amplifier["ctot"] * 1e12,
         "pseudo_resistance_tohm": blocks["resistance"] / 1e12,
         "pseudo_across_ff": blocks["across"] * 1e15,
         "gain_40db_db": nominal_40,
