@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/fescue.toml
 CONFIGS := signoff/fescue.toml signoff/fescue_amp.toml
 
-.PHONY: all sim test pytest signoff pending sizing pair-leakage caparray mismatch crossings datasheet model gds layout-plot clean
+.PHONY: all sim test pytest signoff pending sizing pair-leakage damping caparray mismatch crossings datasheet model gds layout-plot clean
 
 all: test
 
@@ -33,13 +33,18 @@ sizing:
 pair-leakage:
 	$(PYTHON) sizing/pair_leakage.py
 
+# Sweep the damping network's Ra and Ca and print the 20 dB range's loop margins on the schematic core
+damping:
+	$(PYTHON) sizing/damping.py
+
 # Type out the capacitor array netlist again
 caparray:
 	$(PYTHON) circuits/gen_caparray.py
 
-# Record 20 mismatch samples of the channel benches at every corner in doc/mismatch.md
-mismatch:
-	$(PYTHON) scripts/mismatch.py
+# Record 20 mismatch samples of the channel benches on the extracted and the schematic core at every
+# corner in doc/mismatch.md; MISMATCH_FLAGS="--corner tt --bench cm_50hz" records a part in build/mismatch
+mismatch: gds
+	$(PYTHON) scripts/mismatch.py $(MISMATCH_FLAGS)
 
 # Run the crossing corners and channel cases and record them in doc/crossings.md
 crossings:
@@ -47,7 +52,7 @@ crossings:
 
 # Run the channel model at every corner and print its figures
 model: gds
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2
 
 # Redraw the datasheet's curves in doc/plots from runs on the extracted core and the model
 datasheet: gds

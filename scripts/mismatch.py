@@ -1,99 +1,175 @@
 #!/usr/bin/env python3
 """Mismatch record of the channel"""
 
+import argparse
+import re
+import subprocess
 import time
 
-from sim_record import CORES, INPUTS, ROOT, RunFailed, check_unchanged, commit, fail, sim, snapshot, tree_note
+import numpy as np
+
+from sim_record import (CORES, GROUP, INPUTS, NETLISTS, ROOT, ROW, RunFailed, check_unchanged, commit, fail,
+                        parse_figures, snapshot, tree_note)
 
 CONFIG = "signoff/fescue.toml"
-BENCHES = ["ac_40db", "ac_20db", "open_loop", "noise_40db", "cm_50hz"]
+BENCHES = ["ac_40db", "ac_20db", "open_loop", "noise_40db", "cm_50hz", "op_point"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORES_OF = {False: "extracted core", True: "schematic core"}
+# op_point probes the extracted core's net names (xs1_tail), so it cannot run on the schematic core
+EXTRACTED_ONLY = {"op_point"}
 SAMPLES = 20
 RECORD = ROOT / "doc" / "mismatch.md"
 RUN_DIR = ROOT / "build" / "mismatch"
 READS = [pattern for pattern in INPUTS if "crossings" not in pattern]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+OFFSET = re.compile(rf"^output offset against VREF: ({NUMBER}) mV\s*$", re.M)
 
 
 def number(value):
     return "" if value is None else f"{value:.5g}"
 
 
-def netlist_sentence(results):
-    said = [result["netlists"] for result in results.values()]
-    if not all(line.startswith("Schematic of ") for line in said):
-        return "Some figures come from other netlists than the schematics, as the closing line of signoff shows for each bench:"
-    if any("fescue_amp" in line.split(";")[0] for line in said):
-        return "Every figure comes from the schematic netlists, as the closing line of signoff shows for each bench:"
-    return ("The closing line of signoff names, for each bench, the blocks simulated from their schematic netlists. "
-            "It never names the amplifier core fescue_amp, which is simulated from its extracted layout:")
+def cores(bench):
+    return (False,) if bench in EXTRACTED_ONLY else (False, True)
 
 
-def write(results, head, changed, inputs, minutes):
+def sim(bench, corner, schematic):
+    """Run one bench at one corner with mismatch samples; return its figures, rows and netlist line."""
+    out = RUN_DIR / f"{bench}.{corner}.{'schematic' if schematic else 'extracted'}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(SAMPLES)]
+    if schematic:
+        command.append("--schematic")
+    shown = " ".join(command)
+    print(f"running: {shown}", flush=True)
+    done = subprocess.run(command + ["-j", str(CORES), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+
+    # Stop on anything signoff did not run to the end
+    if done.returncode not in (0, 1):
+        raise RunFailed(f"{shown} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
+    figures, rows, netlists = None, [], None
+    for line in done.stdout.splitlines():
+        if found := NETLISTS.match(line):
+            netlists = found.group(1)
+        elif found := ROW.match(line):
+            rows.append(found.groups())
+        elif found := GROUP.match(line):
+            name, where, sampled, text = found.groups()
+            if name != bench or where != corner:
+                raise RunFailed(f"{shown}: unexpected group '{line}'")
+            if re.search(r"runs failed|no line 'name = number'|; see ", text) or " and " in text:
+                raise RunFailed(f"{shown}: {text}")
+            # Skip the nominal run that signoff adds for a bench with unsampled rows
+            if not sampled:
+                continue
+            figures = parse_figures(text, f"{name} {where} mismatch")
+        elif line.strip():
+            raise RunFailed(f"{shown}: cannot parse the line '{line}'")
+    if netlists is None or figures is None:
+        raise RunFailed(f"{shown} printed no closing line or no mismatch line:\n{done.stdout}{done.stderr}")
+    if done.returncode == 1 and all(status.startswith("met") for _, status, _ in rows):
+        raise RunFailed(f"{shown} exited with 1 with every row met:\n{done.stdout}{done.stderr}")
+
+    # Read the output offset that op_point echoes in every sample's log
+    if bench == "op_point":
+        logs = sorted((out / "spec" / bench).glob(f"{corner}_sample_*/run.log"))
+        if len(logs) != SAMPLES:
+            raise RunFailed(f"{shown}: {len(logs)} sample logs, {SAMPLES} expected")
+        offsets = []
+        for log in logs:
+            found = OFFSET.findall(log.read_text(errors="replace"))
+            if len(found) != 1:
+                raise RunFailed(f"{log}: {len(found)} lines of output offset, one expected")
+            offsets.append(float(found[0]))
+        offsets = np.array(offsets)
+        figures["output_offset_mv"] = (float(offsets.min()), float(offsets.max()), float(offsets.std()))
+    return {"command": shown, "figures": figures, "rows": rows, "netlists": netlists}
+
+
+def write(path, results, benches, corners, head, changed, inputs, minutes):
     lines = [
         "# Mismatch record",
         "",
         f"The tables give the spread of every figure of the channel's benches over {SAMPLES} mismatch samples "
-        "with fixed seeds, at each sign-off corner. They are the figures that "
-        f"`signoff sim {CONFIG} BENCH --corner CORNER --samples {SAMPLES}` printed, as its least, greatest "
-        "and sigma, for each bench and corner. You can make the record again with `make mismatch`, "
-        f"which took {minutes:.1f} minutes on {CORES} cores for this one. {tree_note(head, changed, inputs)}",
+        "with fixed seeds, at each sign-off corner, once with the amplifier core simulated from its extracted "
+        "layout and once from its schematic. They are the figures that "
+        f"`signoff sim {CONFIG} BENCH --corner CORNER --samples {SAMPLES}` printed, with `--schematic` for the "
+        "schematic core, as its least, greatest and sigma. The output offset (OUT - VREF at the operating point) "
+        "is read from the line that op_point echoes in each sample's log. "
+        f"You can make the record again with `make mismatch`, which took {minutes:.1f} minutes on {CORES} cores "
+        f"for this one. {tree_note(head, changed, inputs)}",
         "",
-        netlist_sentence(results),
+        "The kit draws a MOS device's w and l once per instance. The schematic's input pair is twelve "
+        "instances a side and the extraction one instance a finger, so the extracted core averages the "
+        "pair's length error over more draws and reads better. Judge the CMRR on the worse of the two.",
         "",
-        "| Bench | Netlists, as signoff printed them |",
-        "|---|---|",
+        "| Bench | Core | Netlists, as signoff printed them |",
+        "|---|---|---|",
     ]
-    for bench in BENCHES:
-        lines.append(f"| {bench} | {results[(bench, CORNERS[0])]['netlists']} |")
+    for bench in benches:
+        for schematic in cores(bench):
+            lines.append(f"| {bench} | {CORES_OF[schematic]} | {results[(bench, corners[0], schematic)]['netlists']} |")
+    if EXTRACTED_ONLY & set(benches):
+        lines += ["", "op_point has no schematic-core run, because its probes name nets of the extracted core."]
 
     # List the rows that signoff judged on the same runs
-    missed = [(bench, corner, row) for (bench, corner), result in results.items()
+    missed = [(bench, corner, schematic, row) for (bench, corner, schematic), result in results.items()
               for row in result["rows"] if not row[1].startswith("met")]
     lines += ["", "## Rows", ""]
     if missed:
         lines.append("signoff judged the rows of these benches on the same runs. These were not met:")
-        lines += ["", "| Bench | Corner | Row | Status | As printed |", "|---|---|---|---|---|"]
-        lines += [f"| {bench} | {corner} | {name} | {status} | {text} |" for bench, corner, (name, status, text) in missed]
+        lines += ["", "| Bench | Corner | Core | Row | Status | As printed |", "|---|---|---|---|---|---|"]
+        lines += [f"| {bench} | {corner} | {CORES_OF[schematic]} | {name} | {status} | {text} |"
+                  for bench, corner, schematic, (name, status, text) in missed]
     else:
         lines.append("signoff judged the rows of these benches on the same runs, and every one of them was met.")
 
     # Write one table for each bench
-    for bench in BENCHES:
+    for bench in benches:
         lines += ["", f"## {bench}", ""]
-        commands = [results[(bench, corner)]["command"] for corner in CORNERS]
+        commands = [results[(bench, corner, schematic)]["command"] for corner in corners for schematic in cores(bench)]
         lines.append("Made by " + ", ".join(f"`{command}`" for command in commands) + ".")
-        lines += ["", "| Figure | Corner | Least | Greatest | Sigma |", "|---|---|---|---|---|"]
-        names = list(results[(bench, CORNERS[0])]["groups"][(CORNERS[0], True)])
-        for name in names:
-            for corner in CORNERS:
-                least, greatest, sigma = results[(bench, corner)]["groups"][(corner, True)][name]
-                lines.append(f"| {name} | {corner} | {number(least)} | {number(greatest)} | {number(sigma)} |")
-    RECORD.write_text("\n".join(lines) + "\n")
+        lines += ["", "| Figure | Corner | Core | Least | Greatest | Sigma |", "|---|---|---|---|---|---|"]
+        for name in results[(bench, corners[0], False)]["figures"]:
+            for corner in corners:
+                for schematic in cores(bench):
+                    least, greatest, sigma = results[(bench, corner, schematic)]["figures"][name]
+                    lines.append(f"| {name} | {corner} | {CORES_OF[schematic]} | {number(least)} | "
+                                 f"{number(greatest)} | {number(sigma)} |")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Record mismatch samples of the channel benches")
+    parser.add_argument("--corner", choices=CORNERS, help="one corner only, recorded in build/mismatch")
+    parser.add_argument("--bench", choices=BENCHES, action="append", help="this bench only (repeatable)")
+    args = parser.parse_args()
+    corners = [args.corner] if args.corner else CORNERS
+    benches = args.bench or BENCHES
+    # Keep a partial record out of doc/ so it never stands for the whole one
+    record = RECORD if corners == CORNERS and benches == BENCHES else RUN_DIR / "mismatch.md"
+
     head, changed, inputs = commit(READS)
     before = snapshot(READS)
     start = time.monotonic()
     results = {}
     try:
-        for bench in BENCHES:
-            for corner in CORNERS:
-                result = sim(CONFIG, bench, [corner], RUN_DIR / f"{bench}.{corner}", samples=SAMPLES)
-                if (corner, True) not in result["groups"]:
-                    raise RunFailed(f"{result['command']} printed no mismatch line")
-                names = set(result["groups"][(corner, True)])
-                first = results.get((bench, CORNERS[0]))
-                if first and names != set(first["groups"][(CORNERS[0], True)]):
-                    raise RunFailed(f"{result['command']} printed other figures than at {CORNERS[0]}")
-                results[(bench, corner)] = result
-                print(f"done: {bench} at {corner}", flush=True)
+        for bench in benches:
+            for corner in corners:
+                for schematic in cores(bench):
+                    result = sim(bench, corner, schematic)
+                    first = results.get((bench, corners[0], False))
+                    if first and set(result["figures"]) != set(first["figures"]):
+                        raise RunFailed(f"{result['command']} printed other figures than {first['command']}")
+                    results[(bench, corner, schematic)] = result
+                    print(f"done: {bench} at {corner} on the {CORES_OF[schematic]}", flush=True)
     except RunFailed as error:
         fail(error)
 
     check_unchanged(before, READS)
-    write(results, head, changed, inputs, (time.monotonic() - start) / 60)
-    print(f"wrote {RECORD.relative_to(ROOT)}", flush=True)
+    write(record, results, benches, corners, head, changed, inputs, (time.monotonic() - start) / 60)
+    print(f"wrote {record.relative_to(ROOT)}", flush=True)
 
 
 if __name__ == "__main__":

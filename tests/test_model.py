@@ -150,6 +150,26 @@ def test_kit_matching_of_a_garbled_kit_fails(tmp_path):
         model.kit_matching(tmp_path)
 
 
+def test_pair_length_is_drawn_per_unit_and_width_per_finger():
+    scales, bases = bench.pair_scales(300, 12)
+    print("pair scales", scales, bases)
+    assert bases == {"l": "drawn unit", "w": "finger"}
+    assert scales["l"] == pytest.approx(1 / math.sqrt(12))
+    assert scales["w"] == pytest.approx(1 / math.sqrt(300))
+
+
+def test_pair_bases_agree_with_one_finger_a_unit():
+    scales, _ = bench.pair_scales(12, 12)
+    assert scales["l"] == pytest.approx(1 / math.sqrt(12))
+    assert scales["w"] == pytest.approx(1 / math.sqrt(12))
+
+
+def test_drawn_pair_reads_the_first_stage():
+    drawn = bench.drawn_pair()
+    print("drawn pair", drawn)
+    assert drawn == {"xdut.xn": (12, 300), "xdut.xp": (12, 300)}
+
+
 # Netlist reading
 
 def read_case():
