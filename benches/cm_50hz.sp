@@ -75,9 +75,10 @@ end
 let k = real(ratio)
 let kmag = abs(ratio)
 let cmrr = -20*log10(kmag)
+let k_balanced = real(ratio_balanced)
 let cmrr_balanced = -20*log10(abs(ratio_balanced))
 echo "differential gain at 50 Hz: $&differential"
-echo "balanced electrodes: k $&ratio_balanced, CMRR $&cmrr_balanced dB"
+echo "balanced electrodes: k $&k_balanced, CMRR $&cmrr_balanced dB"
 echo "k = $&k"
 echo "k_abs = $&kmag"
 echo "cmrr_db = $&cmrr"
