@@ -12,8 +12,8 @@ XM13 N2 D11 VDD VDD sg13_lv_pmos w=3u l=4u $ mirror output, 1:1
 XM14 N2 NB VSS VSS sg13_lv_nmos w=6u l=4u ng=6 $ 1.5 uA load, six 1 um fingers
 
 * passive damping
-XRA N2 NA VSS rppd w=0.5u l=300u $ Ra near 160 kOhm, from a sweep for the largest 20 dB gain margin
-XCA NA VSS cap_cmim w=30u l=30u $ Ca near 1.35 pF, open below the Miller loop crossover
+XRA N2 NA VSS rppd w=0.5u l=300u $ Ra near 150 kOhm, the largest 20 dB gain margin in make damping
+XCA NA VSS cap_cmim w=30u l=30u $ Ca near 1.35 pF, gain margin within 0.5 dB of the largest Ca in make damping
 
 * third stage, inverting
 XM15 OUT N2 VDD VDD sg13_lv_pmos w=16u l=1u ng=2 $ 8 uA, gm3 near 120 uS for the 2 pF load, holds N2 at 0.74 V
