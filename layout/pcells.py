@@ -42,7 +42,11 @@ def pcell(kind, name, **params):
             f.write("REQUEST = %r\n" % stamp.replace(".json", ".req"))
             f.write(GENERATOR)
         json.dump(request, open(stamp.replace(".json", ".req"), "w"))
-        env = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH)
+        # Give KLayout a temporary folder of its own, because the kit's PCell library writes a
+        # fixed file name under TMPDIR and two drawings at once (planted faults) would race on it.
+        scratch = os.path.join(BUILD, "tmp")
+        os.makedirs(scratch, exist_ok=True)
+        env = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH, TMPDIR=scratch)
         result = subprocess.run(["klayout", "-zz", "-r", script], env=env, capture_output=True, text=True)
         if result.returncode != 0 or not os.path.exists(gds):
             sys.exit("pcells: KLayout failed on %s %s\n%s%s" % (kind, params, result.stdout, result.stderr))
