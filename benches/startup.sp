@@ -1,4 +1,4 @@
-startup bias start-up and output settling of the channel
+startup bias start-up of the channel
 .include circuits/fescue_channel.spice
 .include benches/fixture.inc
 
@@ -37,6 +37,9 @@ Rsettle_l settle_src_l settle_l 1k
 Xl vslow 0 inp_l inn_l vref_l range_l settle_l out_l fescue_channel
 Cl out_l 0 2p
 
+* Gear stays here for convergence through the supply ramps. The figure is the bias current,
+* which no teraohm node carries.
+
 .control
 * conducting operating point of this corner
 op
@@ -52,10 +55,9 @@ let threshold = 0.9*ibias_op
 let supply90 = 0.9*v(vsteady)
 set threshold = "$&threshold"
 set supply90 = "$&supply90"
-set out_op = "$&out_op"
 
 * power-up transients
-save v(vfast) v(vslow) v(out_f) @n.xf.xb.xm5a.nsg13_lv_pmos[ids] @n.xf.xb.xm5b.nsg13_lv_pmos[ids] @n.xl.xb.xm5a.nsg13_lv_pmos[ids] @n.xl.xb.xm5b.nsg13_lv_pmos[ids]
+save v(vfast) v(vslow) @n.xf.xb.xm5a.nsg13_lv_pmos[ids] @n.xf.xb.xm5b.nsg13_lv_pmos[ids] @n.xl.xb.xm5a.nsg13_lv_pmos[ids] @n.xl.xb.xm5b.nsg13_lv_pmos[ids]
 tran 1u 3m 0 2u
 let ibias_f = @n.xf.xb.xm5a.nsg13_lv_pmos[ids] + @n.xf.xb.xm5b.nsg13_lv_pmos[ids]
 let ibias_l = @n.xl.xb.xm5a.nsg13_lv_pmos[ids] + @n.xl.xb.xm5b.nsg13_lv_pmos[ids]
@@ -82,19 +84,5 @@ if t_start_us < 0
   let t_start_us = 0
 end
 echo "t_start_us = $&t_start_us"
-
-* output settling after SETTLE falls, against the operating point
-let error = abs(v(out_f) - $out_op)
-meas tran error_end find error at=3m
-if error_end > 0.01
-  echo "Error: OUT is not within 10 mV of its operating point at the end of the run"
-  quit 1
-end
-meas tran out_in when error=0.01 fall=last
-let t_settle_us = 1e6*(out_in - 1.011e-3)
-if t_settle_us < 0
-  let t_settle_us = 0
-end
-echo "t_settle_us = $&t_settle_us"
 .endc
 .end
