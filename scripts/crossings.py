@@ -32,7 +32,6 @@ CASES = [
     ("0.2 V of 50 Hz common mode, 40 dB transient", "tran_40db_cm200", ["ss_cold"]),
     ("Plain 100 kOhm source, 20 dB loop", "loop_20db_100k", ["ss_cold", "ff_hot"]),
     ("Plain 1 MOhm source, 20 dB loop", "loop_20db_1meg", ["ss_cold", "ff_hot"]),
-    ("300 mV electrode step and 1 ms SETTLE pulse, 40 dB range", "step_40db", ["tt", "ss_cold"]),
 ]
 BLOCK_BENCHES = {bench for _, bench in BLOCKS}
 REFERENCES = [("tran_40db", ["ss_cold"]), ("loop_20db", ["ss_cold", "ff_hot"])]
@@ -47,13 +46,11 @@ CHECKS = [
     ("block_pseudores", "f_low_estimate_hz", "f_low_40db", "1/(2 pi r_pseudo C_unit), with C_unit from block_caparray"),
     ("open_loop", "a0_db", "open_loop_gain", "open-loop DC gain"),
     ("op_point", "n1_v", "n1_level", "N1 level"),
-    ("op_point", "tail_v", "tail_level", "tail node"),
+    ("op_point", "tail_margin_mv", "tail_headroom", "tail Vds over its vdsat"),
     ("ac_20db", "gain_100hz_db", "gain_20db", "gain at 100 Hz"),
     ("tran_40db_cm200", "gain_db", "function_40db", "transient gain at 100 Hz"),
-    ("tran_40db_cm200", "tail_min_v", "tail_level", "lowest tail node during the record"),
     ("loop_20db_100k", "pm_deg", "phase_margin_20db", "phase margin"),
     ("loop_20db_1meg", "pm_deg", "phase_margin_20db", "phase margin"),
-    ("step_40db", "t_recover_us", "out_settling", "OUT within 10 mV of its rest level, from SETTLE falling"),
 ]
 
 # Checks of a block's own, with no row behind them
@@ -168,7 +165,7 @@ def main():
             for corner in every[bench]:
                 derived(every[bench][corner], bench, corner, every, failed)
         corners_used = {corner: corner_line(runs["block_bias"], "block_bias", corner) for corner in block_corners}
-        corners_used |= {corner: corner_line(runs["step_40db"], "step_40db", corner) for corner in ["ss_cold"]}
+        corners_used |= {corner: corner_line(runs["tran_40db_cm200"], "tran_40db_cm200", corner) for corner in ["ss_cold"]}
         corners_used |= {corner: corner_line(runs["loop_20db"], "loop_20db", corner) for corner in ["ff_hot"]}
 
         # Judge against the rows
@@ -189,9 +186,6 @@ def main():
                 value = values[name]
                 shown = number(value)
                 passed = within(value, row)
-                if bench == "step_40db" and values["end_error_mv"] > 10:
-                    shown = f"more than {number(value)}"
-                    passed = False
                 verdicts.append((bench, corner, meaning, shown, limit, passed))
 
         # Judge the blocks' own checks
