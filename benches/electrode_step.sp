@@ -19,9 +19,10 @@ Vdd vdd 0 {vdd}
 Xrange range level value=0
 
 * stepped copy
-* The INP offset steps from 0.3 V to 0.6 V at 2 ms and SETTLE is pulsed high from the step for
-* two electrode time constants (2 x 51 kOhm x 47 nF = 4.8 ms).
-Vstep skin_s 0 pwl(0 0.3 2m 0.3 2.001m 0.6)
+* SETTLE is pulsed high at 2 ms for two electrode time constants (2 x 51 kOhm x 47 nF = 4.8 ms),
+* and the INP offset moves from 0.3 V to 0.6 V over 100 us just after it rises. An edge of 1 us
+* stops trap with a time step too small.
+Vstep skin_s 0 pwl(0 0.3 2.01m 0.3 2.11m 0.6)
 Xfs vdd skin_s inp_s inn_s vref_s front
 Vsettle_s settle_src_s 0 pwl(0 {vdd} 1m {vdd} 1.001m 0 2m 0 2.001m {vdd} 6.8m {vdd} 6.801m 0)
 Rsettle_s settle_src_s settle_s 1k

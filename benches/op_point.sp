@@ -53,5 +53,15 @@ let shift_margin = 1e3*(shift_vds - shift_vdsat)
 echo "VCMN source at OUT = VREF + 0.4 V: Vds $&shift_vds V, vdsat $&shift_vdsat V"
 echo "shift_margin_mv = $&shift_margin"
 echo "output offset against VREF: $&offset mV"
+
+* node levels of the extracted core, for the record only
+let tail_level = v(xdut.xa.xs1_tail)
+let f1_level = v(xdut.xa.xs1_f1)
+let f2_level = v(xdut.xa.xs1_f2)
+let c1_level = v(xdut.xa.xs1_c1)
+let n1_level = v(xdut.xa.n1)
+let n2_level = v(xdut.xa.xs23_n2)
+let out_level = v(out)
+echo "node levels in V: TAIL $&tail_level, F1 $&f1_level, F2 $&f2_level, C1 $&c1_level, N1 $&n1_level, N2 $&n2_level, OUT $&out_level"
 .endc
 .end
