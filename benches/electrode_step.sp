@@ -2,8 +2,9 @@ electrode_step recovery from a 300 mV electrode step by a SETTLE pulse, 40 dB ra
 .include circuits/fescue_channel.spice
 .include benches/fixture.inc
 
-* Use trapezoidal integration because gear lets the extracted core's virtual grounds gain charge
-* that no device delivers, about 2 mV at OUT over 9 ms at tt. Trap holds it to about 0.1 mV.
+* Use trapezoidal integration with steps of at most 2 us. Under gear the extracted pair's 600
+* single-finger devices on XP and XN let the virtual grounds gain charge that no device delivers
+* (2.2 mV at OUT over 9 ms at tt with 5 us steps), and trap with 5 us steps still leaves 0.6 mV.
 .options method=trap
 
 * electrodes of one channel copy on the common supply, skin offset of INP from source SKIN
@@ -39,7 +40,7 @@ Cc out_c 0 2p
 
 .control
 save v(out_s) v(out_c)
-tran 5u 16m 0 5u
+tran 5u 16m 0 2u
 
 * drift of the control copy over 9 ms from 1 ms after SETTLE falls, referred to the input by 100
 meas tran control_start find v(out_c) at=2.001m
@@ -56,6 +57,9 @@ if finish < 15.99e-3
   echo "Error: the transient stopped at $&finish s"
   quit 1
 end
+meas tran error_after_v max error from=6.801m to=16m
+let error_after_mv = 1e3*error_after_v
+echo "largest error after SETTLE falls: $&error_after_mv mV"
 meas tran error_end_v max error from=15m to=16m
 let error_end_mv = 1e3*error_end_v
 echo "largest error over the last millisecond: $&error_end_mv mV"

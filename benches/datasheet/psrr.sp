@@ -46,28 +46,25 @@ if rest40 > 0.05 or rest20 > 0.05
 end
 
 * supply to OUT
-ac lin 2 50 1k
+ac lin 3 50 1k
 let supply40 = mag(v(out40))
 let supply20 = mag(v(out20))
+set supply_plot = $curplot
 
 * differential input to OUT
 alter @vdd[acmag] = 0
 alter @vp[acmag] = 0.5
 alter @vn[acmag] = 0.5
-ac lin 2 50 1k
+ac lin 3 50 1k
 let gain40 = mag(v(out40)/(v(skinp) - v(skinn)))
 let gain20 = mag(v(out20)/(v(skinp) - v(skinn)))
 
 * input-referred rejection
-let psrr40 = 20*log10(gain40/supply40)
-let psrr20 = 20*log10(gain20/supply20)
-let psrr_50hz_40db_db = psrr40[0]
-let psrr_1khz_40db_db = psrr40[1]
-let psrr_50hz_20db_db = psrr20[0]
-let psrr_1khz_20db_db = psrr20[1]
-echo "psrr_50hz_40db_db = $&psrr_50hz_40db_db"
-echo "psrr_1khz_40db_db = $&psrr_1khz_40db_db"
-echo "psrr_50hz_20db_db = $&psrr_50hz_20db_db"
-echo "psrr_1khz_20db_db = $&psrr_1khz_20db_db"
+let psrr40 = 20*log10(gain40/{$supply_plot}.supply40)
+let psrr20 = 20*log10(gain20/{$supply_plot}.supply20)
+meas ac psrr_50hz_40db_db find psrr40 at=50
+meas ac psrr_1khz_40db_db find psrr40 at=1k
+meas ac psrr_50hz_20db_db find psrr20 at=50
+meas ac psrr_1khz_20db_db find psrr20 at=1k
 .endc
 .end
