@@ -2,6 +2,11 @@ tran_40db_cm200 transient gain at 100 Hz, 40 dB range, 0.2 V of 50 Hz common mod
 .include circuits/fescue_channel.spice
 .include benches/fixture.inc
 
+* Use trapezoidal integration. Under gear the extracted pair's 600 single-finger devices on XP
+* and XN let the virtual grounds gain charge that no device delivers, so OUT ramps about
+* 0.24 mV/ms, which leaks into every projection below.
+.options method=trap
+
 * supply, reference and electrodes: 1 mV differential at 100 Hz on 0.2 V of 50 Hz common mode
 Vdd vdd 0 {vdd}
 Xref vdd vref reference
@@ -42,6 +47,11 @@ echo "tail_margin_min_mv = $&tail_margin_min_mv"
 
 * project OUT on 100 Hz, 50 Hz and 150 Hz over whole periods
 linearize v(out) v(skinp) v(skinn)
+* rest level of OUT over each half of the record, two whole periods of 50 Hz each
+meas tran first_half avg v(out) from=20m to=40m
+meas tran second_half avg v(out) from=40m to=60m
+let record_drift_mv = 1e3*(second_half - first_half)
+echo "OUT rest level moved $&record_drift_mv mV between the halves of the record"
 let w = 2*pi*100
 let vin = v(skinp) - v(skinn)
 let out_sin = mean(v(out)*sin(w*time))
