@@ -22,8 +22,10 @@ Xrange range level value=0
 
 * stepped copy
 * SETTLE is pulsed high at 2 ms for two electrode time constants (2 x 51 kOhm x 47 nF = 4.8 ms),
-* and the INP offset moves from 0.3 V to 0.6 V over 100 us just after it rises. An edge of 1 us
-* stops trap with a time step too small.
+* and the INP offset moves from 0.3 V to 0.6 V over 100 us just after it rises. The electrode's
+* 47 nF gives back the charge that the pulse drew, and after two time constants about e^-2 of
+* it is left, so most of the 10 mV band stays for the channel itself. An edge of 1 us stops
+* trap with a time step too small.
 Vstep skin_s 0 pwl(0 0.3 2.01m 0.3 2.11m 0.6)
 Xfs vdd skin_s inp_s inn_s vref_s front
 Vsettle_s settle_src_s 0 pwl(0 {vdd} 1m {vdd} 1.001m 0 2m 0 2.001m {vdd} 6.8m {vdd} 6.801m 0)
