@@ -18,7 +18,6 @@ Xen BODY INN electrode
 .ends front
 
 Vdd vdd 0 {vdd}
-Xrange range level value=0
 
 * stepped copy
 * SETTLE is pulsed high at 2 ms for two electrode time constants (2 x 51 kOhm x 47 nF = 4.8 ms),
@@ -30,7 +29,8 @@ Vstep skin_s 0 pwl(0 0.3 2.01m 0.3 2.11m 0.6)
 Xfs vdd skin_s inp_s inn_s vref_s front
 Vsettle_s settle_src_s 0 pwl(0 {vdd} 1m {vdd} 1.001m 0 2m 0 2.001m {vdd} 6.8m {vdd} 6.801m 0)
 Rsettle_s settle_src_s settle_s 1k
-Xs vdd 0 inp_s inn_s vref_s range settle_s out_s fescue_channel
+Xrange_s range_s level value=0
+Xs vdd 0 inp_s inn_s vref_s range_s settle_s out_s fescue_channel
 Cs out_s 0 2p
 
 * control copy, no step and no pulse
@@ -38,7 +38,8 @@ Vhold skin_c 0 0.3
 Xfc vdd skin_c inp_c inn_c vref_c front
 Vsettle_c settle_src_c 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
 Rsettle_c settle_src_c settle_c 1k
-Xc vdd 0 inp_c inn_c vref_c range settle_c out_c fescue_channel
+Xrange_c range_c level value=0
+Xc vdd 0 inp_c inn_c vref_c range_c settle_c out_c fescue_channel
 Cc out_c 0 2p
 
 .control
