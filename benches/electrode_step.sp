@@ -75,7 +75,8 @@ end
 meas tran stepped_inp find v(inp) at=4m
 meas tran stepped_settle find v(settle) at=4m
 echo "stepped run at 4 ms: INP $&stepped_inp V, SETTLE $&stepped_settle V"
-if stepped_inp - {$control_plot}.control_inp < 0.2
+let inp_rise = stepped_inp - {$control_plot}.control_inp
+if inp_rise < 0.2
   echo "Error: INP did not step"
   quit 1
 end
