@@ -74,12 +74,12 @@ Findings on the plan
      - Nothing settles the virtual grounds after power-up or an electrode step.
      - Degrades use
      - SETTLE closes an sg13_hv PMOS switch across each pseudo-resistor.
-     - out_settling in the ``startup`` bench; the 300 mV step of the crossing run is pending
+     - electrode_step (a 300 mV electrode step and a SETTLE pulse, against a control run)
    * - F10
      - The common-mode input range at ss_cold was only 0.16 V peak.
      - Degrades margin
      - Lower pair Vgs (F7); the tail sits at 0.23 V at ss_cold.
-     - tail_level; the 0.2 V common-mode crossing is pending
+     - tail_headroom (Vds minus vdsat); cmrr_50hz_cm200_samples and h3_cm200_samples
    * - R1
      - With SETTLE high and one feedback unit, the DC path (about 0.7 MOhm from the shifter
        follower into 24 pF at XN) adds a pole near 10 kHz and a zero above 1 MHz, and the
@@ -95,8 +95,8 @@ Findings on the plan
      - Hides a dead bias
      - ``startup`` times IBIAS to 90 % of the conducting operating point of a steady copy of
        the channel, fails when it is not reached, adds a 1 ms supply ramp, and judges OUT
-       against its operating point.
-     - bias_startup and out_settling
+       against its operating point. The OUT figure was later replaced (X2).
+     - bias_startup
 
 Findings from the first simulations
 -----------------------------------
@@ -286,3 +286,140 @@ The sg13_lv device (w=40u l=10u, 400 um2) leaks 1.7e-13 A/um2 at this bias, more
 1.5e-14 A/um2 that the plan assumed, with full shot noise. The sg13_hv gate current is at the
 simulator's numerical floor, and its noise rises with frequency, so it is capacitive coupling
 and not tunnelling.
+
+Findings on the signed-off channel
+----------------------------------
+
+The channel that first signed off with its core drawn was read again as a design review, with
+its extracted netlist, its GDS, the model's logs and extra decks. X1 to X14 are the result.
+X7 to X9 concern the DC path and the lower corner, which the next change of the channel covers,
+so they stay open here. No limit of the specification was eased. Unless another run is named,
+a figure below comes from the whole run ``make test`` on commit RUNCOMMIT, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With no electrode step at all, OUT of the extracted channel ramped about 0.24 mV/ms
+       after SETTLE fell at tt under method=gear, while the schematic core held it within
+       0.003 mV. Under trap it stayed within 0.13 mV over 9 ms. The pseudo-resistors deliver
+       1e-19 C into XN in that window, against 4.4e-16 C that the ramp needs, so the charge
+       is made by the integration. With the pair's 600 extracted fingers merged back into 24
+       instances the ramp vanished under gear too.
+     - Corrupted every extracted transient row
+     - Every transient bench that judges a level runs on trap with a bounded step, and gives
+       its reason in a comment. The start-up bench stays on gear, because it must pass the
+       supply ramp and judges the bias current. The electrode-step bench runs an undisturbed
+       control of the same channel and reports its drift.
+     - out_drift_40db (X1FIG); electrode_step
+   * - X2
+     - out_settling read 0 us at every corner. It found the last crossing during power-up and
+       clipped the negative difference to 0, and its run ended at 3 ms.
+     - A row that could not fail
+     - The row became electrode_step: a 300 mV step on INP, a SETTLE pulse of two electrode
+       time constants (4.8 ms), the time from SETTLE falling until OUT stays within 10 mV of
+       the control run, and no figure when the band is not reached by the end of the run. A
+       pulse left out gives no figure.
+     - electrode_step (X2FIG)
+   * - X3
+     - At ss_cold the tail had Vds 0.239 V against a vdsat of 0.129 V, and 0.2 V peak of
+       common mode dipped it into triode, while a row on the tail's node voltage passed. The
+       shifter's VCMN source leaves saturation when OUT rises 96 mV above VREF at ss_cold.
+     - Thin margin that the rows hid
+     - The tail is twice as wide (48 fingers) at the same current, and the row reads Vds minus
+       vdsat at the operating point. Under 0.2 V peak of common mode the CMRR and the third
+       harmonic at OUT are held in 20 mismatch samples at ss_cold. The shifter's margin with
+       OUT at VREF + 0.4 V is a row, listed as unmet in signoff/pending until the DC path
+       changes.
+     - tail_headroom (X3FIG); cmrr_50hz_cm200_samples, h3_cm200_samples; dc_path_range
+       (unmet); tail_cm_range in the datasheet
+   * - X4
+     - The kit draws w and l once per instance. The schematic's pair is 12 instances a side
+       and the extraction 300, so the model, grouped by extracted device, and the extracted
+       sample rows averaged the length error 25 times more than a drawn unit does.
+     - The CMRR margin read about 8 dB optimistic
+     - The model draws the pair's length once per drawn unit and its width once per finger,
+       the worse basis of each, and prints that basis. ``make mismatch`` records both
+       netlists. With the old grouping the 1 % point read 74.4 dB at tt, with the new one
+       66.1 dB (``signoff sim signoff/fescue.toml model --corner tt``, before the redrawn core).
+     - cmrr_50hz (X4FIG); doc/mismatch.md
+   * - X5
+     - The model's noise divided the closed-loop deck's noise by the same Ctot/Cf that it
+       multiplied it back by, so a wrong Ctot did not move it.
+     - The model's main comparison was nearly circular
+     - The amplifier's input noise comes from a deck with its own feedback network (0.5 pF of
+       feedback and 50 pF of shunt, 56.4 pF in all). Taking the pair's gate capacitance out of
+       the model's Ctot now moves the agreement from 0.23 dB to 2.28 dB.
+     - model_noise_agreement (X5FIG)
+   * - X6
+     - Two deliberate breaks of fescue/measure.py passed all 36 tests.
+     - Tests that could not catch a broken pick
+     - The tests put the extreme first, in the middle and last, in both directions, on keys
+       that do not sort first. The two breaks fail six and three of them.
+     - tests/test_measure.py
+   * - X7
+     - Without the DC hold, the SETTLE-low operating point fails at tt, and the floating wells
+       of the pseudo-resistors have no junction to the substrate in the model.
+     - The recorded DC state exists only by the hold
+     - Covered by the next change of the channel, with the DC path.
+     - open
+   * - X8
+     - The lower corner spans 270 to 1 over the corners, and switching RANGE outside SETTLE
+       adds nine times OUT's rest error to OUT.
+     - The channel depends on SETTLE
+     - The datasheet says to switch RANGE only while SETTLE is high. The defined lower corner
+       comes with the next change of the channel.
+     - open
+   * - X9
+     - A switched 2 pF load dips OUT by 452 mV, and no bench shows the recovery.
+     - A user's ADC sees it
+     - Covered by the next change of the channel.
+     - open
+   * - X10
+     - The pair was placed at a fixed pitch, and a longer pair merged every row into one
+       active island while the script reported success.
+     - A resize drew a broken core silently
+     - Pitches come from the PCell's extent and the Activ space (Act.b), and the scripts stop
+       on Activ of two devices closer than Act.b and on a drawing outside its frame. A pair at
+       l=1.1u now stops the script. tests/test_layout.py compares the drawn size table with
+       circuits/ through the hierarchy, and fails on a change of either side.
+     - tests/test_layout.py; lvs
+   * - X11
+     - LVS merges parallel units, so two swapped pair units kept every check green while the
+       centroids moved 6 um apart.
+     - The matching arrangement was unguarded
+     - layout/matching.py prints the pair's unit order per row, the distance between the INP
+       and INN centroids and their gate wiring per layer. The planted fault
+       tests/faults/pair_swap.patch swaps two units and fails the centroid row at 6 um.
+     - pair_centroid_distance (0 um), pair_wiring_balance (0.23 %)
+   * - X12
+     - The mirror's active lay 1.0 um from the folded sources' n-well, and its halves were
+       45.7 um apart.
+     - Unmodelled shift of the CMRR null
+     - The mirror is interdigitated as 8B 7A 7B 8A under a substrate tie row, 3.5 um from the
+       n-well. Each half is a series pair whose upper and lower devices sit on opposite sides
+       of the centre, so a linear gradient cancels in each half's stack.
+     - mirror_centroid_distance (0 um), mirror_nwell_space (3.5 um)
+   * - X13
+     - The model's CMRR had no electrode-imbalance term.
+     - The CMRR assumed balanced electrodes without saying so
+     - One lead carries a further 51 kOhm in parallel with 47 nF, in the model and in
+       ``cm_50hz``, which report the worse lead. It costs 0.3 to 0.6 dB at the 1 % point.
+     - cmrr_50hz, cmrr_50hz_samples
+   * - X14
+     - The datasheet mixed runs of several commits and lacked the input impedance, PSRR,
+       output offset, area and electrode offset.
+     - Mixed provenance, missing user data
+     - Every table and curve comes from the runs on commit RUNCOMMIT, and the datasheet gives
+       those figures.
+     - doc/datasheet.md
+
+Ra's body capacitance (22 fF to VSS on a floating node in the extraction) is left floating there.
+Lumped, it is about 11 fF on N2 and 11 fF on NA (comment in layout/fescue_amp.py), against the
+1.35 pF of Ca. The comment on PCAS now gives its level at each corner (0.21 V at ss_cold).
