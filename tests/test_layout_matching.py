@@ -1,12 +1,13 @@
 """Matching script tests on small drawn cases"""
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from script_figures import run_script  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "matching.py"
@@ -59,15 +60,7 @@ def write_case(path, parts):
 
 
 def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), "--cell", CELL],
-                            capture_output=True, text=True, cwd=ROOT, timeout=120)
-    print(result.stdout, result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return run_script(SCRIPT, path, "--cell", CELL)
 
 
 def nwell(x0):

@@ -1,13 +1,14 @@
 """Layout rule script tests"""
 
 import random
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from script_figures import run_script  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rules.py"
@@ -60,16 +61,7 @@ def write_gds(path, shapes, background=True):
 
 
 def run_rules(path, *options):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path), *options],
-                            capture_output=True, text=True, cwd=ROOT, timeout=120)
-    print(result.stdout, result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        if match:
-            assert match.group(1) not in figures, f"{match.group(1)} printed twice"
-            figures[match.group(1)] = float(match.group(2))
-    return result, figures
+    return run_script(SCRIPT, path, *options)
 
 
 def measure(tmp_path, shapes, **options):

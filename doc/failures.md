@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the channel was brought up, with its cause and its fix. Figures are from the schematic netlists, in development runs of the named benches or of scratch decks around one block (an open-loop and .noise deck of fescue_amp with an ideal DC loop), which are not kept.
+Each entry is a failure met while the channel was brought up, with its cause and its fix. Figures are from development runs of the named benches or of scratch decks around one block (an open-loop and .noise deck of fescue_amp with an ideal DC loop), which are not kept. They are on the schematic netlists, except where an entry names the extracted core.
 
 ## Amplifier
 
@@ -27,6 +27,8 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 **Noise bench on a wrong operating point.** With the new sizes, `noise_40db` without a DC hold read 3.56 uVrms at tt for one width of XM11 and 2.64 uVrms for widths on either side, and 5e9 uVrms at ss_cold for another. The operating point had converged to different virtual-ground levels. Every small-signal bench now holds the zero-current point of the pseudo-resistors with a 1e20 H inductor.
 
 **Loop bench in one mismatch sample.** With the settled sizes, sample 10 of `loop_20db` at ff_hot found no operating point for the .ac analysis after the first operating point had solved by source stepping. The loop bench now uses the vntol and pivtol settings of the other small-signal benches, and all 60 samples solve.
+
+**Tail on the edge of triode.** At ss_cold the tail had Vds 0.239 V against a vdsat of 0.129 V, and 0.2 V peak of 50 Hz common mode dipped its node to 0.090 V, while a row on the node's voltage passed. The tail went to 48 fingers at the same 12 uA, and the NB mirrors that share its finger with it doubled too. The row now reads Vds minus vdsat, 123.6 mV at ss_cold in `op_point` on the redrawn core.
 
 ## Virtual grounds and operating point
 
@@ -56,6 +58,14 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 **Stalled gm/ID sweep.** The first sweep used abstol=1e-16 and vntol=1e-10, fell back to gmin and source stepping and wrote truncated tables. The sweep sets only reltol=1e-7.
 
+**Charge made by the integration on the extracted core.** With no electrode step, OUT of the extracted channel ramped about 0.24 mV/ms after SETTLE fell at tt under method=gear, while the schematic core held it within 1 uV. Over 9 ms the pseudo-resistors delivered 1e-19 C into XN, against 4.4e-16 C that the ramp needs, so the charge came from the integration. Tighter vntol, chgtol or abstol left the ramp within 2 %, and trap or steps of at most 1 us took it from 2.19 mV to 0.12 mV and 0.14 mV. With the pair's 600 extracted fingers merged into 24 instances the ramp vanished under gear too. Every transient bench that judges a level now runs on trap with a bounded step. A deck's own `.options` line wins over the configuration's, because signoff writes its line first. The start-up bench stays on gear, since it has to pass the supply ramps and judges the bias current. At tt the transient rows moved as follows (gear, then trap): tran_40db 39.8963 to 39.8967 dB, tran_20db 19.9894 to 19.9895 dB, tran_40db_cm200 39.8953 to 39.8957 dB with its CMRR 96.07 to 95.98 dB and its third harmonic 2.79 to 2.74 uVpp. The rest level of OUT moved 0.095 mV over the 40 dB record under gear and 0.006 mV under trap.
+
+**A control copy in the same matrix.** The first electrode-step bench ran the stepped channel and an undisturbed copy in one deck. At ss_cold the copy's OUT drifted 59.7 uV input-referred over 9 ms, against 4.8 uV for the copy alone and 0.007 uV on the schematic core, and the figure changed with the step size. The stepping of one copy fed the other copy's integration error. The control is now a transient of its own on the same single channel, compared on the stepped run's time points, and the drift reads 1.3, 1.2 and 0.6 uV at tt, ss_cold and ff_hot.
+
+**A settling row that could not fail.** out_settling read 0 us at every corner. It took the last time OUT was outside the band, which fell in the power-up before SETTLE did, clipped the negative difference to 0, and its run ended at 3 ms. The row was replaced by electrode_step, which times OUT from SETTLE falling against the control run, runs 9 ms past the pulse, and prints no figure when OUT is outside the band in the last millisecond. A 1 ms pulse had left OUT 13.1 mV from its rest level at tt, so the pulse is now two electrode time constants (4.8 ms).
+
+**Operating-point bench on the schematic core.** op_point probed the tail under its extracted net name (xs1_tail). On the schematic core that name made a floating node of its own, the operating point failed and every schematic mismatch sample of the bench was lost. The bench now reads the node under both names through a teraohm probe and stops when it finds neither.
+
 ## Model
 
 **Amplifier noise read in open loop.** The first model bench took the amplifier's input noise from an open-loop deck with the inputs held by ideal sources, and its channel noise read 0.76 dB under the transistor .noise at tt. With the capacitors outside the core at the inputs and the measured Ctot, the open-loop reading was still 0.65 dB under, while a closed-loop deck with the same lumped capacitors agreed with the channel within 0.01 dB. In open loop N1 swings far from its closed-loop state and reaches the gates through the cascodes, the folded nodes and the pair's drain overlap. The model now takes the amplifier's input noise in closed loop with the 20 dB range's feedback and refers it through that loop's noise gain, and it agrees within 0.04 dB at every corner.
@@ -67,3 +77,17 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 **Gain 0.08 dB above the channel.** The model read 39.996 dB at 100 Hz against 39.922 dB for the transistors at tt. The shifter drives the far end of the XN pseudo-resistor with OUT through its follower, so the pseudo-resistor's own 1.7 fF act as feedback next to the 200 fF unit. The model counts that capacitance, measured in its block run and scaled by the follower's gain, and agrees within 0.005 dB.
 
 **Two simulator traps.** An `ac lin 2` sweep returns one point, so the model's decks sweep three. After several .ac analyses ngspice numbered the first noise plot differently, and `setplot noise1` failed. The decks run their .noise analyses first.
+
+**Mismatch basis of the pair.** The kit draws a device's w and l once per instance. The model grouped the pair's draws by extracted device (300 fingers a side), so it averaged the length error 25 times more than the twelve drawn units a side do, and its 1 % point of CMRR read 74.4 dB at tt. Drawn per drawn unit for the length and per finger for the width, the worse basis for each, it reads 66.1 dB at tt (`signoff sim signoff/fescue.toml model --corner tt`, before the core was redrawn).
+
+**A noise comparison that could not see Ctot.** The model took the amplifier's input noise from a closed-loop deck with the channel's own network, divided by its Ctot/Cf and multiplied back by the same ratio, so taking the pair's 5.9 pF of gate out of Ctot moved it 0.004 dB. The amplifier's noise now comes from a deck with its own feedback network (56.4 pF), and the same break moves the agreement from 0.23 dB to 2.28 dB. The model now reads about 0.2 dB under the transistors at every corner. A run with a smaller deck network (22.4 pF) turned the error to 0.15 dB over, which fits about 1.6 pF more effective input capacitance in closed loop than the 5.9 pF measured with N1 held. That cause is inferred from two runs only.
+
+**Measurement tests that missed broken picks.** Two deliberate breaks of fescue/measure.py, a sample pick that returned the second value and a worst pick that returned the first key when higher is worse, passed all 36 tests, because every case put the extreme on the second element or on the key that sorts first. The tests now put the extreme first, in the middle and last, in both directions, on keys that do not sort first.
+
+## Layout
+
+**Drawing behind the schematic.** The tail, XM14, XM16 and the NB mirrors of the bias were widened in the schematic while layout/stage1.py and layout/fescue_amp.py kept the old widths, so LVS failed (XS1/XM0 W=48 in the schematic against 24 in the layout). The channel benches kept running on the extraction of the old drawing, because the extraction does not wait for LVS. The core was redrawn (371 um by 168 um to 424.5 um by 170.5 um), and tests/test_layout.py compares every drawn device's w, l and ng with circuits/ through the hierarchy, so a resize on one side fails the tests.
+
+**A pair pitch that did not follow the device.** The pair was placed at a fixed 36 um pitch with units 34.8 um wide. With the pair at l=1.1u the four rows merged into one active island that shorted INP, INN and the dummies, and the script reported success. The pitches now follow from the PCell's extent and the Activ space rule, and the scripts stop on Activ of two devices closer than that rule and on a drawing outside its frame.
+
+**Two drawings at once.** The kit's PCell library writes a file of a fixed name under TMPDIR, and two `make gds` runs at the same time failed once. KLayout now runs with a temporary folder under the build's own PCell folder.
