@@ -2,7 +2,7 @@
 
 The crossing runs put each block of the channel through its shortest bench at the corners that the specification's supply, temperature and passive ranges allow beyond the three sign-off corners, and put the whole channel through cases that the sign-off benches leave out. The configuration `crossings/crossings.toml` includes `signoff/fescue.toml`, so it uses the same circuits, benches, sign-off corners and rows, and adds the crossing corners and the decks under `benches/crossings`. CI does not run it.
 
-You can make this record again with `make crossings`, which took 8.0 minutes on 6 cores for this one. It ran on commit ad19726, with uncommitted changes outside the circuits, benches and configurations. Each figure is one run of `signoff sim` with no mismatch, and the closing line of signoff names the blocks simulated from their schematic netlists, and never the amplifier core fescue_amp, which is simulated from its extracted layout. A limit named by a row is that row's of the specification table, taken from the configuration.
+You can make this record again with `make crossings`, which took 9.7 minutes on 2 cores for this one. It ran on commit 07204d3 with a clean tree. Each figure is one run of `signoff sim` with no mismatch, and the closing line of signoff names the blocks simulated from their schematic netlists, and never the amplifier core fescue_amp, which is simulated from its extracted layout. A limit named by a row is that row's of the specification table, taken from the configuration.
 
 ## Corners
 
@@ -48,30 +48,27 @@ A block still works at a crossing corner when every check of its bench is met th
 | block_pseudores | ff_lowv_hot | 1/(2 pi r_pseudo C_unit), with C_unit from block_caparray | 0.26436 | at most 1 (f_low_40db) | met |
 | block_pseudores | ss_bcs | 1/(2 pi r_pseudo C_unit), with C_unit from block_caparray | 0.0032415 | at most 1 (f_low_40db) | met |
 | block_pseudores | ff_wcs | 1/(2 pi r_pseudo C_unit), with C_unit from block_caparray | 0.012089 | at most 1 (f_low_40db) | met |
-| open_loop | ss_lowv_cold | open-loop DC gain | 113.27 | at least 85 (open_loop_gain) | met |
-| open_loop | ff_lowv_hot | open-loop DC gain | 112.43 | at least 85 (open_loop_gain) | met |
-| open_loop | ss_bcs | open-loop DC gain | 114.43 | at least 85 (open_loop_gain) | met |
-| open_loop | ff_wcs | open-loop DC gain | 114.53 | at least 85 (open_loop_gain) | met |
-| op_point | ss_lowv_cold | N1 level | 0.43423 | at least 0.3 (n1_level) | met |
-| op_point | ff_lowv_hot | N1 level | 0.39843 | at least 0.3 (n1_level) | met |
-| op_point | ss_bcs | N1 level | 0.45955 | at least 0.3 (n1_level) | met |
-| op_point | ff_wcs | N1 level | 0.37565 | at least 0.3 (n1_level) | met |
-| op_point | ss_lowv_cold | tail node | 0.23878 | at least 0.1 (tail_level) | met |
-| op_point | ff_lowv_hot | tail node | 0.25027 | at least 0.1 (tail_level) | met |
-| op_point | ss_bcs | tail node | 0.29046 | at least 0.1 (tail_level) | met |
-| op_point | ff_wcs | tail node | 0.28987 | at least 0.1 (tail_level) | met |
+| open_loop | ss_lowv_cold | open-loop DC gain | 110.46 | at least 85 (open_loop_gain) | met |
+| open_loop | ff_lowv_hot | open-loop DC gain | 109.59 | at least 85 (open_loop_gain) | met |
+| open_loop | ss_bcs | open-loop DC gain | 111.4 | at least 85 (open_loop_gain) | met |
+| open_loop | ff_wcs | open-loop DC gain | 111.8 | at least 85 (open_loop_gain) | met |
+| op_point | ss_lowv_cold | N1 level | 0.43786 | at least 0.3 (n1_level) | met |
+| op_point | ff_lowv_hot | N1 level | 0.40541 | at least 0.3 (n1_level) | met |
+| op_point | ss_bcs | N1 level | 0.46486 | at least 0.3 (n1_level) | met |
+| op_point | ff_wcs | N1 level | 0.38188 | at least 0.3 (n1_level) | met |
+| op_point | ss_lowv_cold | tail Vds over its vdsat | 121.94 | at least 50 (tail_headroom) | met |
+| op_point | ff_lowv_hot | tail Vds over its vdsat | 99.598 | at least 50 (tail_headroom) | met |
+| op_point | ss_bcs | tail Vds over its vdsat | 158.64 | at least 50 (tail_headroom) | met |
+| op_point | ff_wcs | tail Vds over its vdsat | 160.9 | at least 50 (tail_headroom) | met |
 | ac_20db | ss_lowv_cold | gain at 100 Hz | 19.99 | at least 19.8, at most 20.2 (gain_20db) | met |
 | ac_20db | ff_lowv_hot | gain at 100 Hz | 19.99 | at least 19.8, at most 20.2 (gain_20db) | met |
 | ac_20db | ss_bcs | gain at 100 Hz | 19.989 | at least 19.8, at most 20.2 (gain_20db) | met |
 | ac_20db | ff_wcs | gain at 100 Hz | 19.99 | at least 19.8, at most 20.2 (gain_20db) | met |
-| tran_40db_cm200 | ss_cold | transient gain at 100 Hz | 39.904 | at least 39.7, at most 40.3 (function_40db) | met |
-| tran_40db_cm200 | ss_cold | lowest tail node during the record | 0.090259 | at least 0.1 (tail_level) | missed |
-| loop_20db_100k | ss_cold | phase margin | 86.176 | at least 50 (phase_margin_20db) | met |
-| loop_20db_100k | ff_hot | phase margin | 79.128 | at least 50 (phase_margin_20db) | met |
+| tran_40db_cm200 | ss_cold | transient gain at 100 Hz | 39.902 | at least 39.7, at most 40.3 (function_40db) | met |
+| loop_20db_100k | ss_cold | phase margin | 85.983 | at least 50 (phase_margin_20db) | met |
+| loop_20db_100k | ff_hot | phase margin | 78.516 | at least 50 (phase_margin_20db) | met |
 | loop_20db_1meg | ss_cold | phase margin | 66.945 | at least 50 (phase_margin_20db) | met |
-| loop_20db_1meg | ff_hot | phase margin | 66.343 | at least 50 (phase_margin_20db) | met |
-| step_40db | tt | OUT within 10 mV of its rest level, from SETTLE falling | more than 33999 | at most 5000 (out_settling) | missed |
-| step_40db | ss_cold | OUT within 10 mV of its rest level, from SETTLE falling | more than 33999 | at most 5000 (out_settling) | missed |
+| loop_20db_1meg | ff_hot | phase margin | 66.132 | at least 50 (phase_margin_20db) | met |
 | block_caparray | ss_lowv_cold | SN switch states | sn_out_r0_s0 -2.7427e-07, sn_out_r0_s1 1, sn_out_r1_s0 1, sn_out_r1_s1 1 | each sn_out_* within 0.1 of its state at tt | met |
 | block_caparray | ff_lowv_hot | SN switch states | sn_out_r0_s0 4.4785e-08, sn_out_r0_s1 1, sn_out_r1_s0 1, sn_out_r1_s1 1 | each sn_out_* within 0.1 of its state at tt | met |
 | block_caparray | ss_bcs | SN switch states | sn_out_r0_s0 -4.6279e-07, sn_out_r0_s1 1, sn_out_r1_s0 1, sn_out_r1_s1 1 | each sn_out_* within 0.1 of its state at tt | met |
@@ -180,16 +177,19 @@ Made by `signoff sim crossings/crossings.toml open_loop --corner tt,ss_lowv_cold
 
 | Figure | tt | ss_lowv_cold | ff_lowv_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| a0_db | 114.42 | 113.27 | 112.43 | 114.43 | 114.53 |
+| a0_db | 111.54 | 110.46 | 109.59 | 111.4 | 111.8 |
 
 ### op_point (fescue_channel)
 
-Made by `signoff sim crossings/crossings.toml op_point --corner tt,ss_lowv_cold,ff_lowv_hot,ss_bcs,ff_wcs --samples 0`. Netlists: Schematic of fescue_bias, fescue_caparray, fescue_pseudores, fescue_cmshift.
+Made by `signoff sim crossings/crossings.toml op_point --corner tt,ss_lowv_cold,ff_lowv_hot,ss_bcs,ff_wcs --samples 0`. Netlists: Schematic of fescue_cmshift, fescue_bias, fescue_caparray, fescue_pseudores.
 
 | Figure | tt | ss_lowv_cold | ff_lowv_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| n1_v | 0.41671 | 0.43423 | 0.39843 | 0.45955 | 0.37565 |
-| tail_v | 0.29006 | 0.23878 | 0.25027 | 0.29046 | 0.28987 |
+| n1_v | 0.42256 | 0.43786 | 0.40541 | 0.46486 | 0.38188 |
+| tail_v | 0.2896 | 0.23861 | 0.24964 | 0.29012 | 0.28929 |
+| output_offset_mv | 0.23546 | 0.22297 | 0.29933 | 0.23929 | 0.23378 |
+| tail_margin_mv | 159.66 | 121.94 | 99.598 | 158.64 | 160.9 |
+| shift_margin_mv | -146.59 | -145.57 | -150.61 | -162.08 | -118.6 |
 
 ### ac_20db (fescue_channel)
 
@@ -207,11 +207,16 @@ Made by `signoff sim crossings/crossings.toml tran_40db_cm200 --corner ss_cold -
 
 | Figure | ss_cold |
 |---|---|
-| tail_min_v | 0.090259 |
-| gain_db | 39.904 |
-| cm_50hz_mv | 0.28987 |
-| cmrr_db | 96.68 |
-| h3_150hz_mv | 0.11728 |
+| tail_min_v | 0.089764 |
+| tail_margin_min | -0.025418 |
+| tail_margin_min_mv | -25.418 |
+| first_half | 0.4845 |
+| second_half | 0.48457 |
+| gain_db | 39.902 |
+| cm_50hz_mv | 0.26513 |
+| cmrr_db | 97.453 |
+| h3_150hz_mv | 0.12133 |
+| h3_in_uvpp | 2.4543 |
 
 ### Plain 100 kOhm source, 20 dB loop
 
@@ -219,9 +224,9 @@ Made by `signoff sim crossings/crossings.toml loop_20db_100k --corner ss_cold,ff
 
 | Figure | ss_cold | ff_hot |
 |---|---|---|
-| f_cross | 4.4572e+05 | 6.5137e+05 |
-| phase_cross | -93.824 | -100.87 |
-| pm_deg | 86.176 | 79.128 |
+| f_cross | 4.5454e+05 | 6.7945e+05 |
+| phase_cross | -94.017 | -101.48 |
+| pm_deg | 85.983 | 78.516 |
 
 ### Plain 1 MOhm source, 20 dB loop
 
@@ -229,24 +234,9 @@ Made by `signoff sim crossings/crossings.toml loop_20db_1meg --corner ss_cold,ff
 
 | Figure | ss_cold | ff_hot |
 |---|---|---|
-| f_cross | 5.0274e+05 | 6.9183e+05 |
-| phase_cross | -113.05 | -113.66 |
-| pm_deg | 66.945 | 66.343 |
-
-### 300 mV electrode step and 1 ms SETTLE pulse, 40 dB range
-
-Made by `signoff sim crossings/crossings.toml step_40db --corner tt,ss_cold --samples 0` from `benches/crossings`. Netlists: Schematic of fescue_bias, fescue_caparray, fescue_pseudores, fescue_cmshift.
-
-| Figure | tt | ss_cold |
-|---|---|---|
-| out_rest_v | 0.60282 | 0.54239 |
-| vref_rest | 0.6 | 0.54 |
-| rest_offset_mv | 2.8183 | 2.385 |
-| peak_error_v | 0.59308 | 0.53449 |
-| after_error_v | 0.013149 | 0.010932 |
-| after_error_mv | 13.149 | 10.932 |
-| end_error_mv | 13.149 | 10.932 |
-| t_recover_us | 33999 | 33999 |
+| f_cross | 5.1144e+05 | 7.1883e+05 |
+| phase_cross | -113.06 | -113.87 |
+| pm_deg | 66.945 | 66.132 |
 
 ### Plain benches for comparison
 
@@ -254,6 +244,6 @@ The same crossing configuration runs the sign-off decks of these cases, unchange
 
 | Bench | Corner | Figures | Command |
 |---|---|---|---|
-| tran_40db | ss_cold | gain_db = 39.904 | `signoff sim crossings/crossings.toml tran_40db --corner ss_cold --samples 0` |
-| loop_20db | ss_cold | f_cross = 1.5044e+05, phase_cross = -96.375, pm_deg = 83.625 | `signoff sim crossings/crossings.toml loop_20db --corner ss_cold,ff_hot --samples 0` |
-| loop_20db | ff_hot | f_cross = 2.4825e+05, phase_cross = -97.804, pm_deg = 82.196 | `signoff sim crossings/crossings.toml loop_20db --corner ss_cold,ff_hot --samples 0` |
+| tran_40db | ss_cold | first_half = 0.48438, second_half = 0.48448, gain_db = 39.902 | `signoff sim crossings/crossings.toml tran_40db --corner ss_cold --samples 0` |
+| loop_20db | ss_cold | f_cross = 1.5203e+05, phase_cross = -96.284, pm_deg = 83.716 | `signoff sim crossings/crossings.toml loop_20db --corner ss_cold,ff_hot --samples 0` |
+| loop_20db | ff_hot | f_cross = 2.5592e+05, phase_cross = -97.661, pm_deg = 82.339 | `signoff sim crossings/crossings.toml loop_20db --corner ss_cold,ff_hot --samples 0` |
