@@ -6,8 +6,6 @@ import re
 import subprocess
 import time
 
-import numpy as np
-
 from sim_record import (CORES, GROUP, INPUTS, NETLISTS, ROOT, ROW, RunFailed, check_unchanged, commit, fail,
                         parse_figures, snapshot, tree_note)
 
@@ -15,23 +13,15 @@ CONFIG = "signoff/fescue.toml"
 BENCHES = ["ac_40db", "ac_20db", "open_loop", "noise_40db", "cm_50hz", "op_point"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CORES_OF = {False: "extracted core", True: "schematic core"}
-# op_point probes the extracted core's net names (xs1_tail), so it cannot run on the schematic core
-EXTRACTED_ONLY = {"op_point"}
+CORE_KINDS = (False, True)
 SAMPLES = 20
 RECORD = ROOT / "doc" / "mismatch.md"
 RUN_DIR = ROOT / "build" / "mismatch"
 READS = [pattern for pattern in INPUTS if "crossings" not in pattern]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-OFFSET = re.compile(rf"^output offset against VREF: ({NUMBER}) mV\s*$", re.M)
-
 
 def number(value):
     return "" if value is None else f"{value:.5g}"
-
-
-def cores(bench):
-    return (False,) if bench in EXTRACTED_ONLY else (False, True)
 
 
 def sim(bench, corner, schematic):
@@ -70,19 +60,6 @@ def sim(bench, corner, schematic):
     if done.returncode == 1 and all(status.startswith("met") for _, status, _ in rows):
         raise RunFailed(f"{shown} exited with 1 with every row met:\n{done.stdout}{done.stderr}")
 
-    # Read the output offset that op_point echoes in every sample's log
-    if bench == "op_point":
-        logs = sorted((out / "spec" / bench).glob(f"{corner}_sample_*/run.log"))
-        if len(logs) != SAMPLES:
-            raise RunFailed(f"{shown}: {len(logs)} sample logs, {SAMPLES} expected")
-        offsets = []
-        for log in logs:
-            found = OFFSET.findall(log.read_text(errors="replace"))
-            if len(found) != 1:
-                raise RunFailed(f"{log}: {len(found)} lines of output offset, one expected")
-            offsets.append(float(found[0]))
-        offsets = np.array(offsets)
-        figures["output_offset_mv"] = (float(offsets.min()), float(offsets.max()), float(offsets.std()))
     return {"command": shown, "figures": figures, "rows": rows, "netlists": netlists}
 
 
@@ -94,8 +71,8 @@ def write(path, results, benches, corners, head, changed, inputs, minutes):
         "with fixed seeds, at each sign-off corner, once with the amplifier core simulated from its extracted "
         "layout and once from its schematic. They are the figures that "
         f"`signoff sim {CONFIG} BENCH --corner CORNER --samples {SAMPLES}` printed, with `--schematic` for the "
-        "schematic core, as its least, greatest and sigma. The output offset (OUT - VREF at the operating point) "
-        "is read from the line that op_point echoes in each sample's log. "
+        "schematic core, as its least, greatest and sigma. op_point's output_offset_mv is OUT - VREF at the "
+        "operating point. "
         f"You can make the record again with `make mismatch`, which took {minutes:.1f} minutes on {CORES} cores "
         f"for this one. {tree_note(head, changed, inputs)}",
         "",
@@ -107,10 +84,8 @@ def write(path, results, benches, corners, head, changed, inputs, minutes):
         "|---|---|---|",
     ]
     for bench in benches:
-        for schematic in cores(bench):
+        for schematic in CORE_KINDS:
             lines.append(f"| {bench} | {CORES_OF[schematic]} | {results[(bench, corners[0], schematic)]['netlists']} |")
-    if EXTRACTED_ONLY & set(benches):
-        lines += ["", "op_point has no schematic-core run, because its probes name nets of the extracted core."]
 
     # List the rows that signoff judged on the same runs
     missed = [(bench, corner, schematic, row) for (bench, corner, schematic), result in results.items()
@@ -127,12 +102,12 @@ def write(path, results, benches, corners, head, changed, inputs, minutes):
     # Write one table for each bench
     for bench in benches:
         lines += ["", f"## {bench}", ""]
-        commands = [results[(bench, corner, schematic)]["command"] for corner in corners for schematic in cores(bench)]
+        commands = [results[(bench, corner, schematic)]["command"] for corner in corners for schematic in CORE_KINDS]
         lines.append("Made by " + ", ".join(f"`{command}`" for command in commands) + ".")
         lines += ["", "| Figure | Corner | Core | Least | Greatest | Sigma |", "|---|---|---|---|---|---|"]
         for name in results[(bench, corners[0], False)]["figures"]:
             for corner in corners:
-                for schematic in cores(bench):
+                for schematic in CORE_KINDS:
                     least, greatest, sigma = results[(bench, corner, schematic)]["figures"][name]
                     lines.append(f"| {name} | {corner} | {CORES_OF[schematic]} | {number(least)} | "
                                  f"{number(greatest)} | {number(sigma)} |")
@@ -157,7 +132,7 @@ def main():
     try:
         for bench in benches:
             for corner in corners:
-                for schematic in cores(bench):
+                for schematic in CORE_KINDS:
                     result = sim(bench, corner, schematic)
                     first = results.get((bench, corners[0], False))
                     if first and set(result["figures"]) != set(first["figures"]):
