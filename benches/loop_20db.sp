@@ -37,6 +37,10 @@ Ldcn vcmn xn 1e20
 * Accept the operating point to 10 mV and let pivots as small as the pseudo-resistors'
 * conductance stand, as the other small-signal benches do.
 .option vntol=1e-2 pivtol=1e-22
+* Tie every node to ground through 10 POhm, because one mismatch sample at ff_hot (seed 11) found
+* no operating point on the extracted core without it. That is 3000 times the pseudo-resistors'
+* value when hot, and the phase margin of that sample reads 82.36 deg with it or with gmin=1e-12.
+.option rshunt=1e16
 
 .control
 * refuse an operating point that left OUT away from VREF, such as a transient fallback
