@@ -294,7 +294,7 @@ The channel that first signed off with its core drawn was read again as a design
 its extracted netlist, its GDS, the model's logs and extra decks. X1 to X14 are the result.
 X7 to X9 concern the DC path and the lower corner, which the next change of the channel covers,
 so they stay open here. No limit of the specification was eased. Unless another run is named,
-a figure below comes from the whole run ``make test`` on commit RUNCOMMIT, on the extracted core.
+a figure below comes from the whole run ``make test`` on commit 60890e7, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +317,7 @@ a figure below comes from the whole run ``make test`` on commit RUNCOMMIT, on th
        its reason in a comment. The start-up bench stays on gear, because it must pass the
        supply ramp and judges the bias current. The electrode-step bench runs an undisturbed
        control of the same channel and reports its drift.
-     - out_drift_40db (X1FIG); electrode_step
+     - out_drift_40db (1.34, 1.15 and 0.64 uV at tt, ss_cold and ff_hot, at most 10 uV); electrode_step
    * - X2
      - out_settling read 0 us at every corner. It found the last crossing during power-up and
        clipped the negative difference to 0, and its run ended at 3 ms.
@@ -326,7 +326,7 @@ a figure below comes from the whole run ``make test`` on commit RUNCOMMIT, on th
        time constants (4.8 ms), the time from SETTLE falling until OUT stays within 10 mV of
        the control run, and no figure when the band is not reached by the end of the run. A
        pulse left out gives no figure.
-     - electrode_step (X2FIG)
+     - electrode_step (0 us at every corner; a pulse left out gives no figure)
    * - X3
      - At ss_cold the tail had Vds 0.239 V against a vdsat of 0.129 V, and 0.2 V peak of
        common mode dipped it into triode, while a row on the tail's node voltage passed. The
@@ -337,7 +337,7 @@ a figure below comes from the whole run ``make test`` on commit RUNCOMMIT, on th
        harmonic at OUT are held in 20 mismatch samples at ss_cold. The shifter's margin with
        OUT at VREF + 0.4 V is a row, listed as unmet in signoff/pending until the DC path
        changes.
-     - tail_headroom (X3FIG); cmrr_50hz_cm200_samples, h3_cm200_samples; dc_path_range
+     - tail_headroom (159.7, 123.6 and 188.7 mV at tt, ss_cold and ff_hot); cmrr_50hz_cm200_samples, h3_cm200_samples; dc_path_range
        (unmet); tail_cm_range in the datasheet
    * - X4
      - The kit draws w and l once per instance. The schematic's pair is 12 instances a side
@@ -348,7 +348,8 @@ a figure below comes from the whole run ``make test`` on commit RUNCOMMIT, on th
        the worse basis of each, and prints that basis. ``make mismatch`` records both
        netlists. With the old grouping the 1 % point read 74.4 dB at tt, with the new one
        66.1 dB (``signoff sim signoff/fescue.toml model --corner tt``, before the redrawn core).
-     - cmrr_50hz (X4FIG); doc/mismatch.md
+     - cmrr_50hz (65.9, 65.7 and 65.5 dB); ``make mismatch``, whose record in doc/mismatch.md
+       is not yet remade on the redrawn core
    * - X5
      - The model's noise divided the closed-loop deck's noise by the same Ctot/Cf that it
        multiplied it back by, so a wrong Ctot did not move it.
@@ -356,7 +357,7 @@ a figure below comes from the whole run ``make test`` on commit RUNCOMMIT, on th
      - The amplifier's input noise comes from a deck with its own feedback network (0.5 pF of
        feedback and 50 pF of shunt, 56.4 pF in all). Taking the pair's gate capacitance out of
        the model's Ctot now moves the agreement from 0.23 dB to 2.28 dB.
-     - model_noise_agreement (X5FIG)
+     - model_noise_agreement (0.237, 0.185 and 0.229 dB)
    * - X6
      - Two deliberate breaks of fescue/measure.py passed all 36 tests.
      - Tests that could not catch a broken pick
@@ -416,8 +417,10 @@ a figure below comes from the whole run ``make test`` on commit RUNCOMMIT, on th
      - The datasheet mixed runs of several commits and lacked the input impedance, PSRR,
        output offset, area and electrode offset.
      - Mixed provenance, missing user data
-     - Every table and curve comes from the runs on commit RUNCOMMIT, and the datasheet gives
-       those figures.
+     - The datasheet's table comes from the whole run on 60890e7, and its other figures from
+       runs on commits with the same circuits, benches and configurations, each named. It gives
+       the input impedance, PSRR, output offset (tt only), area and electrode offset. The
+       mismatch record is not yet remade on the redrawn core.
      - doc/datasheet.md
 
 Ra's body capacitance (22 fF to VSS on a floating node in the extraction) is left floating there.

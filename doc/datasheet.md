@@ -26,7 +26,7 @@ The channel has no synthesised logic. RANGE and SETTLE are static pins, decoded 
 | INP, INN | input | electrodes, through their own impedance |
 | VREF | input | mid-rail reference; it carries no DC current |
 | RANGE | input | CMOS level, low for 40 dB, high for 20 dB |
-| SETTLE | input | CMOS level, high for 1 ms or more after power-up or an electrode fault |
+| SETTLE | input | CMOS level, high for 4.8 ms or more after power-up, an electrode fault or a change of RANGE |
 | OUT | output | rests at VREF, for a 2 pF sampling load |
 
 ## Operating conditions
@@ -38,65 +38,96 @@ The benches use the conditions of this table, unless a figure names others.
 | Supply | 1.08 V to 1.32 V |
 | Temperature | 0 C to 70 C |
 | Electrode | 1 kOhm in series with 51 kOhm in parallel with 47 nF, each side |
-| Electrode DC offset | 0.3 V between INP and INN |
+| Electrode DC offset | 0.3 V between INP and INN, and a step to 0.6 V in the electrode-step bench |
+| Electrode imbalance in the CMRR figures | one lead with a further 51 kOhm in parallel with 47 nF, the worse of the two leads |
 | Common mode at the body | 10 mV at 50 Hz in the transient benches, 0.2 V peak in one case at ss_cold |
 | VREF | VDD/2 through 10 kOhm |
 | Load | 2 pF at OUT |
 
+The inputs are AC coupled, so the channel takes any electrode DC offset that keeps INP and INN within the supply. The offset present while SETTLE is high is stored on the input arrays. A change of offset after SETTLE falls is amplified like a signal, so you must raise SETTLE again after an electrode step. The benches cover 0.3 V and the step from 0.3 V to 0.6 V.
+
 ## Electrical characteristics
 
-The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slow transistors, worst-case passives, 1.08 V, 0 C) and ff_hot (fast transistors, best-case passives, 1.32 V, 70 C). Unless the source column says otherwise, a figure comes from the whole run `signoff run signoff/fescue.toml` on commit dd32faf, in which the amplifier core is simulated from its extracted layout and every other block from its schematic netlist. A figure of the model comes from the bench `model` in that run, which runs on the same netlists.
+The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slow transistors, worst-case passives, 1.08 V, 0 C) and ff_hot (fast transistors, best-case passives, 1.32 V, 70 C). The table's rows come from the whole run `make test` (`signoff run` of both configurations) in a clean clone of commit 60890e7. The other figures come from runs on earlier commits whose circuits, benches, layout scripts and configurations are the same as 60890e7's, except for one option of the loop_20db bench: the crossing figures from `make crossings` on 07204d3 (doc/crossings.md), the output range, supply rejection, input impedance and common-mode range from `signoff sim signoff/fescue.toml BENCH --corner tt,ss_cold,ff_hot` of the datasheet benches on 07204d3, the curves from `make datasheet` on bc1a71f, and the output offset from `make mismatch` at tt on 296d9e1. doc/mismatch.md is older than the redrawn core, because its whole run on the redrawn core was stopped to leave the machine to CI. The amplifier core is simulated from its extracted layout and every other block from its schematic netlist. A figure of the model comes from the bench `model`, which runs on the same netlists.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Specification | Source |
 |---|---|---|---|---|---|---|
-| Gain, 40 dB range | 100 Hz | 39.923 dB | 39.929 dB | 39.914 dB | 39.7 to 40.3 dB | ac_40db |
+| Gain, 40 dB range | 100 Hz | 39.922 dB | 39.928 dB | 39.913 dB | 39.7 to 40.3 dB | ac_40db |
 | Gain, 20 dB range | 100 Hz | 19.990 dB | 19.990 dB | 19.989 dB | 19.8 to 20.2 dB | ac_20db |
 | Gain error, sigma of capacitor mismatch | 40 dB range, 100 Hz | 0.0074 dB | 0.0074 dB | 0.0074 dB | | model, 1,000 samples |
 | Gain error, sigma of capacitor mismatch | 20 dB range, 100 Hz | 0.0024 dB | 0.0024 dB | 0.0024 dB | | model, 1,000 samples |
-| Lower -3 dB corner | 40 dB range | 0.0057 Hz | 0.0010 Hz | 0.27 Hz | at most 1 Hz | ac_40db |
-| Upper -3 dB corner | 40 dB range | 19.6 kHz | 15.1 kHz | 25.1 kHz | at least 5 kHz | ac_40db |
-| Open-loop DC gain | channel load | 114.4 dB | 113.1 dB | 115.3 dB | at least 85 dB | open_loop |
-| Phase margin | 20 dB range, 2 pF | 83.7 deg | 83.6 deg | 82.2 deg | at least 50 deg | loop_20db |
-| Phase margin, worst of 20 mismatch samples | 20 dB range, 2 pF | 83.4 deg | 83.2 deg | 81.8 deg | at least 50 deg | loop_20db, 20 samples a corner |
-| Phase margin with SETTLE high | 2 pF | 75.8 deg | 76.6 deg | 74.1 deg | at least 50 deg | loop_settle_40db |
-| Input-referred noise | 1 Hz to 1 kHz, 40 dB range | 2.71 uVrms | 2.67 uVrms | 2.93 uVrms | at most 5 uVrms (stretch 3) | noise_40db |
-| Input-referred noise | 1 Hz to 1 kHz, 40 dB range | 2.70 uVrms | 2.67 uVrms | 2.95 uVrms | | model |
-| CMRR at 50 Hz, lowest of the best 99 % of 1,000 samples | 40 dB range | 74.4 dB | 72.7 dB | 75.0 dB | at least 50 dB (stretch 60) | model |
-| CMRR at 50 Hz, median of 1,000 samples | 40 dB range | 85.4 dB | 84.2 dB | 86.2 dB | | model |
-| CMRR at 50 Hz, nominal | 40 dB range | 102.7 dB | 97.3 dB | 98.9 dB | | cm_50hz in the model's run |
-| CMRR at 50 Hz, worst of 20 mismatch samples | 40 dB range | 75.7 dB | 75.3 dB | 76.6 dB | at least 50 dB | cm_50hz, 20 samples a corner |
-| CMRR at 50 Hz with 0.2 V peak of common mode | 40 dB range, transient | 100.3 dB | 96.9 dB | 87.5 dB | at least 50 dB | tran_40db_cm200 |
-| Supply current | | 35.7 uA | 27.2 uA | 47.4 uA | at most 50 uA at tt | supply (ss_cold and ff_hot from `signoff sim signoff/fescue.toml supply --corner tt,ss_cold,ff_hot` on commit dd32faf) |
-| Bias start-up after the supply ramp | 10 us and 1 ms ramps | 0 us | 0.86 us | 0 us | at most 100 us | startup |
-| OUT after a 1 ms SETTLE pulse | from SETTLE falling, to within 10 mV | 0 us | 0 us | 0 us | at most 5 ms | startup |
-
-The transient gain of the whole channel at 100 Hz, with 10 mV of 50 Hz common mode on the body, is 39.896, 39.904 and 39.859 dB in the 40 dB range and 19.990, 19.990 and 19.986 dB in the 20 dB range at tt, ss_cold and ff_hot (tran_40db, tran_20db).
+| Lower -3 dB corner | 40 dB range | 0.0057 Hz | 0.0010 Hz | 0.2713 Hz | at most 1 Hz | ac_40db |
+| Upper -3 dB corner | 40 dB range | 20042 Hz | 15255 Hz | 25848 Hz | at least 5 kHz | ac_40db |
+| Open-loop DC gain | channel load | 111.5 dB | 110.3 dB | 112.4 dB | at least 85 dB | open_loop |
+| Phase margin | 20 dB range, 2 pF | 83.9 deg | 83.7 deg | 82.3 deg | at least 50 deg | loop_20db |
+| Phase margin, worst of 20 mismatch samples | 20 dB range, 2 pF |  |  |  | at least 50 deg | loop_20db, 20 samples a corner |
+| Phase margin with SETTLE high | 40 dB range selected, 2 pF | 76.1 deg | 76.8 deg | 74.5 deg | at least 50 deg | loop_settle_40db |
+| Input-referred noise | 1 Hz to 1 kHz, 40 dB range | 2.72 uVrms | 2.70 uVrms | 2.95 uVrms | at most 5 uVrms (stretch 3) | noise_40db |
+| CMRR at 50 Hz, lowest of the best 99 % of 1,000 samples | 40 dB range, electrode imbalance | 65.9 dB | 65.7 dB | 65.5 dB | at least 50 dB (stretch 60) | model |
+| CMRR at 50 Hz, median of 1,000 samples | 40 dB range, electrode imbalance | 76.9 dB | 77.3 dB | 77.1 dB | | model |
+| CMRR at 50 Hz, worst of 20 mismatch samples | 40 dB range, electrode imbalance | 72.8 dB | 73.2 dB | 73.0 dB | at least 50 dB | cm_50hz, 20 samples a corner |
+| Ratio k of common-mode to differential gain, 3 sigma of 20 samples | 50 Hz, 40 dB range | 3.66e-04 | 3.84e-04 | 3.43e-04 | at most 3.2e-3 | cm_50hz, 20 samples a corner |
+| CMRR at 50 Hz with 0.2 V peak of common mode | 40 dB range, transient | 96.0 dB | 97.5 dB | 89.6 dB | at least 50 dB | tran_40db_cm200 |
+| CMRR at 50 Hz with 0.2 V peak of common mode, worst of 20 samples | 40 dB range, transient | | 73.9 dB | | at least 60 dB | tran_40db_cm200, 20 samples at ss_cold |
+| Third harmonic of 0.2 V peak common mode, input-referred, worst of 20 samples | 150 Hz at OUT | | 6.20 uVpp | | at most 10 uVpp | tran_40db_cm200, 20 samples at ss_cold |
+| Common mode at which the tail leaves saturation | 50 Hz, peak | 0.28 V | 0.21 V | 0.33 V | | tail_cm_range |
+| Transient gain, 40 dB range | 100 Hz, 10 mV of 50 Hz common mode | 39.897 dB | 39.902 dB | 39.857 dB | 39.7 to 40.3 dB | tran_40db |
+| Transient gain, 20 dB range | 100 Hz, 10 mV of 50 Hz common mode | 19.989 dB | 19.990 dB | 19.986 dB | 19.8 to 20.2 dB | tran_20db |
+| Transient gain with 0.2 V peak of common mode | 40 dB range | 39.896 dB | 39.902 dB | 39.843 dB | 39.7 to 40.3 dB | tran_40db_cm200 |
+| Supply current | | 37.2 uA | | | at most 50 uA at tt | supply |
+| Bias start-up after the supply ramp | 10 us and 1 ms ramps | 0.00 us | 0.86 us | 0.00 us | at most 100 us | startup |
+| OUT after a 300 mV electrode step | 4.8 ms SETTLE pulse, to within 10 mV of the control run | 0 us | 0 us | 0 us | at most 5 ms | electrode_step |
+| Drift of OUT without disturbance, input-referred | 9 ms from 1 ms after SETTLE falls | 1.34 uV | 1.15 uV | 0.64 uV | at most 10 uV | electrode_step |
+| First-stage output N1 | operating point | 0.423 V | 0.429 V | 0.431 V | at least 0.3 V | op_point |
+| Tail Vds over vdsat | operating point | 159.7 mV | 123.6 mV | 188.7 mV | at least 50 mV | op_point |
+| Shifter VCMN source Vds over vdsat | OUT at VREF + 0.4 V | -146.6 mV | -142.0 mV | -75.1 mV | at least 50 mV (unmet) | op_point |
+| Output offset OUT - VREF, sigma of 20 mismatch samples | operating point | 0.70 mV (extracted), 0.95 mV (schematic) | | | | op_point, `make mismatch` at tt only |
+| Model noise against transistor .noise | 1 Hz to 1 kHz, 40 dB range | 0.237 dB | 0.185 dB | 0.229 dB | at most 1 dB | model |
+| Model Ctot against the channel's admittance | XN and XP | 0.39 % | 0.29 % | 0.55 % | at most 2 % | model |
 
 ### Output range
 
-The output range was measured in the 20 dB range at 100 Hz, with the extracted core, by the decks benches/datasheet/swing_20db.sp and distortion_20db.sp, run with `signoff sim` at each corner on commit dd32faf before the decks were committed. The first deck searches, in eight halvings, the largest output at which the gain stays within 0.1 dB of its small-signal value. That level is already clipping at a rail, because clipping costs the fundamental little.
+The output range was measured in the 20 dB range at 100 Hz by the decks benches/datasheet/swing_20db.sp and distortion_20db.sp. The first deck searches, in eight halvings, the largest output at which the gain stays within 0.1 dB of its small-signal value. That level is already clipping at a rail, because clipping costs the fundamental little.
 
 | Corner | Output within 0.1 dB of gain | HD2 there | HD3 there | Lowest OUT there | Highest OUT there |
 |---|---|---|---|---|---|
 | tt | 1.19 Vpp | -40 dB | -41 dB | 0.03 V | VDD - 5 mV |
 | ss_cold | 1.11 Vpp | -55 dB | -40 dB | 0.00 V | VDD - 4 mV |
-| ff_hot | 1.13 Vpp | -39 dB | -40 dB | 0.21 V | VDD - 6 mV |
+| ff_hot | 1.13 Vpp | -39 dB | -40 dB | 0.21 V | VDD - 7 mV |
 
 The second deck runs four fixed output levels (0.2, 0.4, 0.6 and 0.8 Vpp) and prints the harmonics and the creep of OUT's rest level over the record of two periods. Harmonics under -95 dB are at the transient's numerical floor.
 
 | Corner | Output | HD2 | HD3 | Creep of the rest level |
 |---|---|---|---|---|
-| tt | 0.4 Vpp | under -95 dB | under -95 dB | 0.25 mV/s |
-| tt | 0.6 Vpp | under -95 dB | under -95 dB | 0.86 mV/s |
-| tt | 0.8 Vpp | -90 dB | under -95 dB | 5.1 mV/s |
-| ss_cold | 0.4 Vpp | under -95 dB | under -95 dB | 0.032 mV/s |
-| ss_cold | 0.6 Vpp | -88 dB | -93 dB | 0.4 mV/s |
-| ss_cold | 0.8 Vpp | -81 dB | -88 dB | 0.39 mV/s |
-| ff_hot | 0.4 Vpp | -93 dB | under -95 dB | 4 mV/s |
+| tt | 0.4 Vpp | under -95 dB | under -95 dB | 0.96 mV/s |
+| tt | 0.6 Vpp | under -95 dB | under -95 dB | 0.75 mV/s |
+| tt | 0.8 Vpp | -90 dB | under -95 dB | 4.1 mV/s |
+| ss_cold | 0.4 Vpp | under -95 dB | under -95 dB | 1.3 mV/s |
+| ss_cold | 0.6 Vpp | -87 dB | -93 dB | 0.78 mV/s |
+| ss_cold | 0.8 Vpp | -82 dB | -88 dB | 0.42 mV/s |
+| ff_hot | 0.4 Vpp | -92 dB | under -95 dB | 4.1 mV/s |
 | ff_hot | 0.6 Vpp | -76 dB | -82 dB | 39 mV/s |
 | ff_hot | 0.8 Vpp | -57 dB | -62 dB | 470 mV/s |
 
 For a linear signal keep OUT within 0.8 Vpp at tt and ss_cold and within 0.4 Vpp at ff_hot. At ff_hot the pseudo-resistors are near 3 TOhm, and VCMN follows OUT through the shifter, so a large swing drives the XN pseudo-resistor into conduction on one half-wave. This rectifies, and the rest level of OUT creeps while the swing lasts (last column of the second table). At ff_hot the lowest OUT also stops near 0.21 V while the amplifier's inner nodes stay within their range, which fits the same conduction.
+
+### Supply rejection and input impedance
+
+The supply rejection is the differential gain over the gain from VDD to OUT, with VREF from a quiet source (benches/datasheet/psrr.sp). The supply enters at the virtual grounds, so both ranges give the same figure to 0.001 dB.
+
+| Corner | 50 Hz, 40 dB range | 1 kHz, 40 dB range | 50 Hz, 20 dB range | 1 kHz, 20 dB range |
+|---|---|---|---|---|
+| tt | 76.9 dB | 76.6 dB | 76.9 dB | 76.6 dB |
+| ss_cold | 77.7 dB | 77.2 dB | 77.7 dB | 77.2 dB |
+| ff_hot | 75.7 dB | 75.6 dB | 75.7 dB | 75.6 dB |
+
+The input impedance of each input at 50 Hz is read without the electrodes, with the other input held (benches/datasheet/input_impedance.sp). INN looks into the virtual ground XN and sees nearly the whole 20 pF array. INP sees the array in series with the capacitance at XP, and the inputs therefore load the electrodes unequally, which the CMRR figures take into account through the electrode imbalance.
+
+| Corner | INP at 50 Hz | INN at 50 Hz |
+|---|---|---|
+| tt | 645 MOhm (4.94 pF) | 158 MOhm (20.2 pF) |
+| ss_cold | 618 MOhm (5.15 pF) | 144 MOhm (22.2 pF) |
+| ff_hot | 672 MOhm (4.73 pF) | 175 MOhm (18.2 pF) |
 
 ## Curves
 
@@ -120,52 +151,86 @@ The model's CMRR at 50 Hz and gain error over 1,000 samples at tt:
 
 The curves are redrawn by `make datasheet` from runs of the named benches (its run reruns them, with the model at tt). Each plot names the commit that made it in its lower left corner.
 
-The drawn amplifier core, 371 um by 168 um:
-
-![Drawn core](plots/fescue_amp_layout.png)
-
 ## Operation
 
 ### Ranges
 
-With RANGE low the feedback capacitance is one unit and the gain is 100. With RANGE high nine more units join it through the switch at SN, and the gain is 10. The upper corner is set by the amplifier's bandwidth and lies above 15 kHz in the 40 dB range at every corner. In the 20 dB range it lies between 171 kHz and 292 kHz, and the lower corner is ten times lower than in the 40 dB range (legend of the gain plot, from `make datasheet` on commit 747b2c1).
+With RANGE low the feedback capacitance is one unit and the gain is 100. With RANGE high nine more units join it through the switch at SN, and the gain is 10. The upper corner is set by the amplifier's bandwidth and lies above 15 kHz in the 40 dB range at every corner. In the 20 dB range it lies between 173 kHz and 300 kHz, and the lower corner is ten times lower than in the 40 dB range (legend of the gain plot).
+
+Switch RANGE only while SETTLE is high. Outside SETTLE, a change from the 20 dB to the 40 dB range moves the nine range units from OUT to VREF and adds nine times OUT's rest error to OUT, which then decays with the lower corner's time constant.
 
 ### Lower corner and SETTLE
 
-The lower corner is set by the pseudo-resistor and the feedback capacitance. The pseudo-resistors change by a factor of about 200 over the corners (696 TOhm at ss_cold, 138 TOhm at tt and 3.2 TOhm at ff_hot in the model's block run), so the lower corner spreads from 0.001 Hz to 0.27 Hz. At ss_cold the time constant is minutes. An offset that the channel must recover from, such as an electrode step, must therefore be cleared with SETTLE.
+The lower corner is set by the pseudo-resistor and the feedback capacitance. The pseudo-resistors change by a factor of about 200 over the corners (694 TOhm at ss_cold, 138 TOhm at tt and 3.2 TOhm at ff_hot in the model's block run), so the lower corner spreads from 0.001 Hz to 0.27 Hz. At ss_cold the time constant is minutes. An offset that the channel must recover from, such as an electrode step, must therefore be cleared with SETTLE.
 
-While SETTLE is high, a switch of about 2 MOhm across each pseudo-resistor ties XP to VCMP and XN to VCMN, the input arrays charge to the electrodes' present level, and the channel runs with ten feedback units whatever RANGE says. When SETTLE falls the switches open and the virtual grounds keep their charge. OUT then restarts from the input's value at that instant, so the DC level present while SETTLE was high is stored on the input arrays. In the 40 dB range the nine range units move from OUT to VREF at the same instant and add about nine times OUT's rest error at that moment. OUT then relaxes toward VREF with the lower corner's time constant. In every sign-off run OUT is within 10 mV of its operating point at the moment SETTLE falls (row out_settling).
+While SETTLE is high, a switch of about 2 MOhm across each pseudo-resistor ties XP to VCMP and XN to VCMN, the input arrays charge to the electrodes' present level, and the channel runs with ten feedback units whatever RANGE says. When SETTLE falls the switches open and the virtual grounds keep their charge. OUT then restarts from the input's value at that instant, so the DC level present while SETTLE was high is stored on the input arrays.
 
-The start-up bench holds SETTLE high for 1 ms after the supply is up, and OUT is at its operating point when SETTLE falls, so hold it at least that long. After a 300 mV electrode step, a 1 ms pulse leaves OUT 13.1 mV (tt) from its rest level, because the electrode's 47 nF gives back the charge that the pulse drew after the virtual grounds are released. A 10 ms pulse leaves 8.5 mV. These figures are from the crossing record (doc/crossings.md) and are listed as unmet against the 10 mV that out_settling uses.
+Hold SETTLE high for at least two electrode time constants, 4.8 ms for 51 kOhm with 47 nF. The pulse draws charge through the electrode, and its 47 nF gives that charge back after the virtual grounds are released. After two time constants about e^-2 of it is left. With a 300 mV electrode step and a 4.8 ms pulse, OUT stays within 10 mV of an undisturbed run of the same channel from the moment SETTLE falls, at every corner (electrode_step). The largest difference after the fall is 2.3 mV at tt, 2.1 mV at ss_cold and 2.5 mV at ff_hot (development runs of electrode_step on the extracted core). A 1 ms pulse left OUT 13.1 mV away at tt in an earlier run, before the bench compared against an undisturbed run. For an electrode with another time constant, scale the pulse to two of its time constants.
 
 ### Common mode
 
-The inputs are AC coupled, so any electrode DC level is allowed as long as the input pads stay within the supply. A 50 Hz common mode of 0.2 V peak at the body leaves the gain at 39.84 dB or more and the CMRR at 87 dB or more at every corner (tran_40db_cm200). In that case the tail node of the input pair dips to 0.090 V at ss_cold, under the 0.1 V of headroom that the operating-point row asks for, while the gain and CMRR hold. This is listed as unmet.
+A 50 Hz common mode of 0.2 V peak at the body leaves the gain at 39.84 dB or more and the CMRR at 89.6 dB or more at every corner (tran_40db_cm200). The tail source of the input pair leaves saturation at the trough of a 50 Hz common mode of 0.28 V at tt, 0.21 V at ss_cold and 0.33 V at ff_hot peak (tail_cm_range, 12.5 mV resolution). At ss_cold the 0.2 V case therefore takes the tail to the edge of saturation, and 20 mismatch samples of it there hold the CMRR at 73.9 dB or more and the third harmonic at OUT under 6.2 uVpp input-referred.
 
 ### Source impedance
 
 The 20 dB range has the largest loop gain and is the range whose stability depends on the source. With a plain 100 kOhm source in place of the electrode the phase margin is 86 deg at ss_cold and 79 deg at ff_hot, and with 1 MOhm it is 67 deg and 66 deg (doc/crossings.md, loop_20db_100k and loop_20db_1meg).
 
+## Design
+
+### Input pair
+
+The specification names a large sg13_lv NMOS input pair. The input pair is sg13_hv NMOS instead (twelve units of w=250u l=1u a side, 3000 um2), because the kit's PSP model gives sg13_lv NMOS a gate tunnelling current with full shot noise. A 400 um2 sg13_lv device leaks 69 pA at tt and 286 pA at ff with 70 C, which alone gives 31 to 64 uVrms from 1 Hz to 1 kHz on the 24 pF virtual grounds and pulls the pseudo-resistors far below their teraohm value (`make pair-leakage`, table in the design review). The thick-oxide device has no modelled gate current. Its larger Vgs does not fit under a mid-rail input at 1.08 V, so fescue_cmshift lifts both virtual grounds by Vsh (0.15 V at ff_hot to 0.31 V at ss_cold in the block_cmshift bench) while OUT rests at VREF.
+
+### Common-mode rejection
+
+The 50 Hz common mode at the body reaches both virtual grounds, and the tail source turns it into a common-mode current in the folded branches. How much of that current reaches N1 depends on the level of N1 against the mirror's input C1. The stage-2 and feedforward NMOS are sized so that N1 sits near 0.42 V, about 75 mV above C1, where the systematic part nulls at every corner. The random part comes mostly from the pair's gate capacitance, whose mismatch the kit's model draws from the device length once per instance, and from the mirror's threshold. Each side of the pair is therefore twelve separate units, and the mirror's halves are interdigitated.
+
+### Drawn core
+
+The amplifier core fescue_amp is drawn by layout/fescue_amp.py, which places the kit's PCells (generated by KLayout in batch through layout/pcells.py) and draws every wire at explicit coordinates. Stage 1 comes from layout/stage1.py. Pitches follow from each PCell's extent and the Activ space rule, and the scripts stop on Activ of two devices closer than that rule. `make gds` writes build/gds/fescue_amp.gds, which is never committed.
+
+| Part | Arrangement |
+|---|---|
+| Input pair | 24 units in four rows (NPPNNP, PNNPPN, PNNPPN, NPPNNP), a dummy at every row end, substrate ties between the rows, gate and drain tracks swapped row by row |
+| Tail | on the pair's centre line |
+| Mirror | the two series stacks interdigitated as 8B 7A 7B 8A under a substrate tie row, 3.5 um from the folded sources' n-well |
+| Folded sources | six rows of the two three-device stacks with dummies, in one n-well with the cascodes |
+| Stages 2 and 3, bias branches | a PMOS row and an NMOS row to the right of stage 1, under seven Metal3 buses |
+| Cc, Ca, Ra | Cc as two 56.6 um squares beside stage 1, never over the pair; Ra upright in five segments |
+
+![Drawn core](plots/fescue_amp_layout.png)
+
+The core is 424.5 um by 170.5 um. signoff/fescue_amp.toml holds it to the kit's DRC deck, LVS against circuits/fescue_amp.spice, the open-loop gain row on the core alone (benches/core/open_loop.sp), the project's own measure of the latch-up tie distance (LU.b) and the wide-line spaces (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) in layout/rules.py, and the matching rows of layout/matching.py: the INP and INN centroids of the pair, the balance of their gate wiring per layer from GatPoly to Metal3, the centroids of the mirror's halves and the mirror's space to the n-well. A swap of two pair units, which LVS cannot see, fails the centroid row (planted fault tests/faults/pair_swap.patch).
+
+The extraction leaves Ra's body capacitance (22.4 fF to VSS) on a floating node of its own. Lumped, it would add about 11 fF to N2 and 11 fF to NA, against the 1.35 pF of Ca.
+
+### Area
+
+The drawn core takes 72,370 um2 (424.5 um by 170.5 um, figure `fescue_amp.area_um2` of the layout sign-off). The other blocks are not drawn yet, and their area is an estimate from their schematics. The two input arrays hold 220 units of 11.5 um by 11.5 um, about 47,000 um2 at a 13 um pitch with a ring of dummy units. The bias, the two pseudo-resistors and the shifter hold about 5,000 um2 of devices and wells. With 20 % for wiring between the blocks, the rest comes to about 62,000 um2, and the whole channel to about 0.13 mm2 (estimate).
+
 ## Model
 
-The Python model in fescue/ predicts the channel's gain, its spread from capacitor mismatch, its noise and its CMRR over 1,000 samples from its own block runs at each corner. The CMRR limit of the specification is judged on the model, because signoff draws mismatch only through a row's samples. The model reads the capacitor units and their nets from the simulated netlist, and it measures the unit capacitance, the amplifier's input capacitance, the pseudo-resistor's resistance, the shifter's noise, and the amplifier's loop gain and input noise in its block runs.
+The Python model in fescue/ predicts the channel's gain, its spread from capacitor mismatch, its noise and its CMRR over 1,000 samples from its own block runs at each corner. The CMRR limit of the specification is judged on the model, because signoff draws mismatch only through a row's samples. The model reads the capacitor units and their nets from the simulated netlist, and it measures the unit capacitance, the amplifier's input capacitance, the pseudo-resistor's resistance, the shifter's noise, and the amplifier's loop gain and input noise in its block runs. fescue/model.py holds the equations, fescue/bench.py the block runs and the bench `model`, fescue/netlist.py the SPICE reader, and fescue/measure.py the functions that read simulator output and pick figures.
 
-The gain is G = (Cin/Cf) / (1 + 1/(A b)) with b = Cf/Ctot. Cf holds the feedback unit, the core's wiring from OUT to INN, and the 1.7 fF of the XN pseudo-resistor, whose far end follows OUT through the shifter. The input-referred noise is the amplifier's input noise density times Ctot/Cin, plus the pseudo-resistors' current noise 4kT/R and the shifter's noise through R, integrated from 1 Hz to 1 kHz. The amplifier's input noise is read in closed loop, with the arrays' capacitors in lumped form and the 20 dB range's feedback (a noise gain near 14), and referred to its input through that loop's noise gain, while the channel runs at a noise gain near 140. In open loop the first stage's output swings far from its closed-loop state, and the reading is 0.65 dB low (doc/failures.md). Each CMRR sample is the nominal ratio k of the transistor channel, plus what the sample's capacitor units give through the array's charge equations (each unit drawn with the kit's 1 % over the square root of its area in um2), plus the sum over the matched devices of the first stage and of the pseudo-resistors of their sensitivity times the kit's stated matching. The model finds each sensitivity with a run in which every device of a group moves by one sigma of its threshold, current factor, length or width.
+The gain is G = (Cin/Cf) / (1 + 1/(A b)) with b = Cf/Ctot. Cf holds the feedback unit, the core's wiring from OUT to INN, and the 1.7 fF of the XN pseudo-resistor, whose far end follows OUT through the shifter. The input-referred noise is the amplifier's input noise density times Ctot/Cin, plus the pseudo-resistors' current noise 4kT/R and the shifter's noise through R, integrated from 1 Hz to 1 kHz. The amplifier's input noise is read from a deck of the core alone in a feedback network of its own (0.5 pF of feedback and 50 pF of shunt at each input, 56.4 pF in all), referred to its input through that deck's noise gain, so the channel's Ctot enters the model only through its own equation. A Ctot without the pair's gate capacitance moves the model's noise 2.3 dB from the transistors', where the old closed-loop reading of the channel's own network moved it 0.004 dB.
 
-The model agrees with the transistors as follows, in the same run:
+Each CMRR sample is the nominal ratio k of the transistor channel, plus what the sample's capacitor units give through the array's charge equations (each unit drawn with the kit's 1 % over the square root of its area in um2), plus the sum over the matched devices of the first stage and of the pseudo-resistors of their sensitivity times the kit's stated matching, plus the electrode imbalance. The model finds each sensitivity with a run in which every device of a group moves by one sigma of its threshold, current factor, length or width. The kit draws w and l once per device instance, so the same pair reads better the more instances it is split into. The model draws the pair's length once per drawn unit (twelve a side) and its width once per finger, the worse basis for each, while the extracted netlist that the sample rows simulate has one instance per finger (300 a side). The imbalance is one lead with a further 51 kOhm in parallel with 47 nF, on the lead that gives the lower 1 % point. It costs 0.3 dB to 0.6 dB over the corners at the 1 % point.
+
+The model agrees with the transistors as follows, in the same run (transistor sigma of k from the 3 sigma row of cm_50hz):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Noise, model against transistor .noise | 2.705 / 2.705 uVrms (0.003 dB) | 2.673 / 2.674 uVrms (0.004 dB) | 2.946 / 2.933 uVrms (0.037 dB) |
-| Ctot at XN, model against the channel's admittance | 28.05 / 27.94 pF | 30.05 / 29.96 pF | 26.16 / 26.02 pF |
-| Gain at 100 Hz, 40 dB range, model against ac_40db | 39.926 / 39.923 dB | 39.930 / 39.929 dB | 39.918 / 39.914 dB |
-| Sigma of k, model against 20 transistor samples | 7.97e-5 / 7.48e-5 | 9.18e-5 / 8.61e-5 | 7.16e-5 / 6.70e-5 |
-| CMRR, model's lowest of the best 95 % against the worst of 20 transistor samples | 75.9 / 75.7 dB | 74.6 / 75.3 dB | 76.9 / 76.6 dB |
+| Noise, model against transistor .noise | 2.651 / 2.725 uVrms (0.237 dB) | 2.639 / 2.696 uVrms (0.185 dB) | 2.872 / 2.948 uVrms (0.229 dB) |
+| Ctot at XN, model against the channel's admittance | 28.02 / 27.91 pF | 30.02 / 29.93 pF | 26.13 / 25.99 pF |
+| Gain at 100 Hz, 40 dB range, model against the transistors | 39.926 / 39.922 dB | 39.932 / 39.928 dB | 39.918 / 39.913 dB |
+| Sigma of k, model against 20 transistor samples | 1.89e-4 / 1.22e-4 | 1.90e-4 / 1.28e-4 | 1.94e-4 / 1.14e-4 |
+| CMRR, model's lowest of the best 95 % against the worst of 20 transistor samples | 68.3 / 72.8 dB | 68.0 / 73.2 dB | 68.0 / 73.0 dB |
 
-The model's spread of k is 6 % to 7 % wider than that of the 20 transistor samples at every corner, so the model is not more optimistic than the transistors. The transistor sigma is itself uncertain by about 16 % from 20 samples. The worst of 20 samples is expected near the 5 % point of the distribution, and the model's 5 % point lies within 0.7 dB of it. The devices contribute more of the spread (sigma of k 6.8e-5 at tt, from the mirror's threshold and the pair's length above all) than the capacitor units (4.4e-5). The rows `model_noise_agreement` (at most 1 dB) and `ctot_agreement` (at most 2 %) hold the first two lines of this table.
+The model reads the noise about 0.2 dB under the transistors at every corner. A run with a smaller network in the noise deck turned the difference to 0.15 dB over, which fits about 1.6 pF more effective input capacitance in closed loop than the 5.9 pF that the model measures with N1 held (an inference from two runs). The model's spread of k is about 1.5 times that of the transistor samples, because the model draws the pair's length once per drawn unit while the extracted netlist that the samples simulate draws it once per finger. The CMRR limit is judged on the model, the worse of the two. The transistor sigma is itself uncertain by about 16 % from 20 samples. The rows `model_noise_agreement` (at most 1 dB) and `ctot_agreement` (at most 2 %) hold the first two lines of this table.
 
 ## Limitations
 
-- After a 300 mV electrode step, a 1 ms SETTLE pulse leaves OUT more than 10 mV from its rest level (13.1 mV at tt, 10.9 mV at ss_cold). A longer pulse helps (8.5 mV with 10 ms).
-- With 0.2 V peak of 50 Hz common mode at ss_cold the tail node of the input pair dips to 0.090 V.
+- The shifter's VCMN source leaves saturation when OUT rises about 96 mV above VREF at ss_cold, so a sustained large output moves OUT's rest level (row dc_path_range, unmet, -146.6 mV at tt, -142.0 mV at ss_cold and -75.1 mV at ff_hot against at least 50 mV).
 - At ff_hot a large output swing rectifies in the XN pseudo-resistor and moves the rest level of OUT (see Output range).
+- The lower corner spans 0.001 Hz to 0.27 Hz over the corners, and without SETTLE the channel recovers from an offset in seconds at ff_hot and minutes at ss_cold.
+- Only the amplifier core is drawn. The area of the rest is an estimate.
