@@ -66,6 +66,10 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 **Operating-point bench on the schematic core.** op_point probed the tail under its extracted net name (xs1_tail). On the schematic core that name made a floating node of its own, the operating point failed and every schematic mismatch sample of the bench was lost. The bench now reads the node under both names through a teraohm probe and stops when it finds neither.
 
+**A mismatch sample without an operating point.** On the redrawn core, sample 11 of loop_20db at ff_hot found no operating point: gmin and source stepping both failed, so phase_margin_20db_mismatch had 59 of 60 values and its check stopped. With every node tied to ground through 10 POhm (`.option rshunt=1e16`, 3000 times the pseudo-resistors' value when hot) or with gmin at 1e-12 the sample converged, with a phase margin of 82.36 deg either way. The bench now sets rshunt.
+
+**A record script behind its bench.** op_point's output offset became a figure line (`output_offset_mv`), while scripts/mismatch.py still read the older echo line from each sample's log, so `make mismatch` stopped at its last bench after 57 minutes. The script now takes the offset as a figure like any other, and runs op_point on both cores.
+
 ## Model
 
 **Amplifier noise read in open loop.** The first model bench took the amplifier's input noise from an open-loop deck with the inputs held by ideal sources, and its channel noise read 0.76 dB under the transistor .noise at tt. With the capacitors outside the core at the inputs and the measured Ctot, the open-loop reading was still 0.65 dB under, while a closed-loop deck with the same lumped capacitors agreed with the channel within 0.01 dB. In open loop N1 swings far from its closed-loop state and reaches the gates through the cascodes, the folded nodes and the pair's drain overlap. The model now takes the amplifier's input noise in closed loop with the 20 dB range's feedback and refers it through that loop's noise gain, and it agrees within 0.04 dB at every corner.
