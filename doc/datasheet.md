@@ -214,7 +214,7 @@ The Python model in fescue/ predicts the channel's gain, its spread from capacit
 
 The gain is G = (Cin/Cf) / (1 + 1/(A b)) with b = Cf/Ctot. Cf holds the feedback unit, the core's wiring from OUT to INN, and the 1.7 fF of the XN pseudo-resistor, whose far end follows OUT through the shifter. The input-referred noise is the amplifier's input noise density times Ctot/Cin, plus the pseudo-resistors' current noise 4kT/R and the shifter's noise through R, integrated from 1 Hz to 1 kHz. The amplifier's input noise is read from a deck of the core alone in a feedback network of its own (0.5 pF of feedback and 50 pF of shunt at each input, 56.4 pF in all), referred to its input through that deck's noise gain, so the channel's Ctot enters the model only through its own equation. A Ctot without the pair's gate capacitance moves the model's noise 2.3 dB from the transistors', where the old closed-loop reading of the channel's own network moved it 0.004 dB.
 
-Each CMRR sample is the nominal ratio k of the transistor channel, plus what the sample's capacitor units give through the array's charge equations (each unit drawn with the kit's 1 % over the square root of its area in um2), plus the sum over the matched devices of the first stage and of the pseudo-resistors of their sensitivity times the kit's stated matching, plus the electrode imbalance. The model finds each sensitivity with a run in which every device of a group moves by one sigma of its threshold, current factor, length or width. The kit draws w and l once per device instance, so the same pair reads better the more instances it is split into. The model draws the pair's length once per drawn unit (twelve a side) and its width once per finger, the worse basis for each, while the extracted netlist that the sample rows simulate has one instance per finger (300 a side). The imbalance is one lead with a further 51 kOhm in parallel with 47 nF, on the lead that gives the lower 1 % point. It costs 0.3 dB to 0.6 dB over the corners at the 1 % point.
+Each CMRR sample is the nominal ratio k of the transistor channel, plus what the sample's capacitor units give through the array's charge equations (each unit drawn with the kit's 1 % over the square root of its area in um2), plus the sum over the matched devices of the first stage and of the pseudo-resistors of their sensitivity times the kit's stated matching, plus the electrode imbalance. The model finds each sensitivity with a run in which every device of a group moves by one sigma of its threshold, current factor, length or width. The kit draws w and l once per device instance, so the same pair reads better the more instances it is split into. The model draws the pair's length once per drawn unit (twelve a side) and its width once per finger, the worse basis for each, while the extracted netlist that the sample rows simulate has one instance per finger (300 a side). The imbalance is one lead with a further 51 kOhm in parallel with 47 nF, on the electrode lead that gives the lower 1 % point. It costs 0.3 dB to 0.6 dB over the corners at the 1 % point.
 
 The model agrees with the transistors as follows, in the same run (transistor sigma of k from the 3 sigma row of cm_50hz):
 
