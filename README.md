@@ -41,7 +41,7 @@ The table gives each row of the specification with its worst figure over tt, ss_
 | Upper -3 dB corner, 40 dB range | at least 5000 | 15255 | Hz | ss_cold | met |
 | Open-loop DC gain | at least 85 | 110.35 | dB | ss_cold | met |
 | Phase margin, 20 dB range, 2 pF load | at least 50 | 82.339 | deg | ff_hot | met |
-| Phase margin, 20 dB range, 2 pF load, every mismatch sample | at least 50 |  | deg |  | not measured |
+| Phase margin, 20 dB range, 2 pF load, every mismatch sample | at least 50 | 82.053 | deg | ff_hot sample 20 | met |
 | Input-referred noise, 1 Hz to 1 kHz, 40 dB range | at most 5 | 2.9479 | uVrms | ff_hot | met |
 | Input-referred noise, 1 Hz to 1 kHz, 40 dB range (stretch) | at most 3 | 2.9479 | uVrms | ff_hot | met (stretch) |
 | CMRR at 50 Hz, lowest of the best 99% of 1,000 samples | at least 50 | 65.474 | dB | ff_hot | met |

@@ -60,7 +60,7 @@ The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slo
 | Upper -3 dB corner | 40 dB range | 20042 Hz | 15255 Hz | 25848 Hz | at least 5 kHz | ac_40db |
 | Open-loop DC gain | channel load | 111.5 dB | 110.3 dB | 112.4 dB | at least 85 dB | open_loop |
 | Phase margin | 20 dB range, 2 pF | 83.9 deg | 83.7 deg | 82.3 deg | at least 50 deg | loop_20db |
-| Phase margin, worst of 20 mismatch samples | 20 dB range, 2 pF |  |  |  | at least 50 deg | loop_20db, 20 samples a corner |
+| Phase margin, worst of 20 mismatch samples | 20 dB range, 2 pF | 83.6 deg | 83.3 deg | 82.1 deg | at least 50 deg | loop_20db, 20 samples a corner |
 | Phase margin with SETTLE high | 40 dB range selected, 2 pF | 76.1 deg | 76.8 deg | 74.5 deg | at least 50 deg | loop_settle_40db |
 | Input-referred noise | 1 Hz to 1 kHz, 40 dB range | 2.72 uVrms | 2.70 uVrms | 2.95 uVrms | at most 5 uVrms (stretch 3) | noise_40db |
 | CMRR at 50 Hz, lowest of the best 99 % of 1,000 samples | 40 dB range, electrode imbalance | 65.9 dB | 65.7 dB | 65.5 dB | at least 50 dB (stretch 60) | model |
