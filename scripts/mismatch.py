@@ -2,12 +2,10 @@
 """Mismatch record of the channel"""
 
 import argparse
-import re
-import subprocess
 import time
 
-from sim_record import (CORES, GROUP, INPUTS, NETLISTS, ROOT, ROW, RunFailed, check_unchanged, commit, fail,
-                        parse_figures, snapshot, tree_note)
+from sim_record import CORES, INPUTS, ROOT, RunFailed, check_unchanged, commit, fail, snapshot, tree_note
+from sim_record import sim as run_bench
 
 CONFIG = "signoff/fescue.toml"
 BENCHES = ["ac_40db", "ac_20db", "open_loop", "noise_40db", "cm_50hz", "op_point"]
@@ -27,40 +25,11 @@ def number(value):
 def sim(bench, corner, schematic):
     """Run one bench at one corner with mismatch samples; return its figures, rows and netlist line."""
     out = RUN_DIR / f"{bench}.{corner}.{'schematic' if schematic else 'extracted'}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(SAMPLES)]
-    if schematic:
-        command.append("--schematic")
-    shown = " ".join(command)
-    print(f"running: {shown}", flush=True)
-    done = subprocess.run(command + ["-j", str(CORES), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-
-    # Stop on anything signoff did not run to the end
-    if done.returncode not in (0, 1):
-        raise RunFailed(f"{shown} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
-    figures, rows, netlists = None, [], None
-    for line in done.stdout.splitlines():
-        if found := NETLISTS.match(line):
-            netlists = found.group(1)
-        elif found := ROW.match(line):
-            rows.append(found.groups())
-        elif found := GROUP.match(line):
-            name, where, sampled, text = found.groups()
-            if name != bench or where != corner:
-                raise RunFailed(f"{shown}: unexpected group '{line}'")
-            if re.search(r"runs failed|no line 'name = number'|; see ", text) or " and " in text:
-                raise RunFailed(f"{shown}: {text}")
-            # Skip the nominal run that signoff adds for a bench with unsampled rows
-            if not sampled:
-                continue
-            figures = parse_figures(text, f"{name} {where} mismatch")
-        elif line.strip():
-            raise RunFailed(f"{shown}: cannot parse the line '{line}'")
-    if netlists is None or figures is None:
-        raise RunFailed(f"{shown} printed no closing line or no mismatch line:\n{done.stdout}{done.stderr}")
-    if done.returncode == 1 and all(status.startswith("met") for _, status, _ in rows):
-        raise RunFailed(f"{shown} exited with 1 with every row met:\n{done.stdout}{done.stderr}")
-
-    return {"command": shown, "figures": figures, "rows": rows, "netlists": netlists}
+    result = run_bench(CONFIG, bench, [corner], out, samples=SAMPLES, schematic=schematic)
+    figures = result["groups"].get((corner, True))
+    if figures is None:
+        raise RunFailed(f"{result['command']} printed no mismatch line")
+    return {"command": result["command"], "figures": figures, "rows": result["rows"], "netlists": result["netlists"]}
 
 
 def write(path, results, benches, corners, head, changed, inputs, minutes):

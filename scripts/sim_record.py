@@ -79,7 +79,7 @@ def parse_figures(text, where):
     return figures
 
 
-def sim(config, bench, corners, out, samples=None, keep_faults=False):
+def sim(config, bench, corners, out, samples=None, keep_faults=False, schematic=False):
     """Run one bench at the given corners and return its groups, rows, netlist line and failed runs.
 
     With keep_faults, a run that ngspice or the deck ended is returned as a fault of its corner.
@@ -87,6 +87,8 @@ def sim(config, bench, corners, out, samples=None, keep_faults=False):
     command = ["signoff", "sim", config, bench, "--corner", ",".join(corners)]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if schematic:
+        command.append("--schematic")
     shown = " ".join(command)
     command += ["-j", str(CORES), "--out", str(out)]
     print(f"running: {shown}", flush=True)
