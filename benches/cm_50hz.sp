@@ -61,7 +61,7 @@ alter Vn acphase=180
 ac lin 1 50 50
 let differential = v(out)/(v(skinp) - v(skinn))
 
-* take the lead whose imbalance leaves the larger ratio
+* take the electrode lead whose imbalance leaves the larger ratio
 let ratio_balanced = ac1.common/differential
 let ratio_p = ac2.common_p/differential
 let ratio_n = ac3.common_n/differential

@@ -675,7 +675,7 @@ def assemble(corner, temperature, matching, leaves, classes, blocks, arrays, amp
     k_balanced = k_nominal + (k_caps - k_caps_nominal) + k_devices
     cmrr_balanced = model.cmrr_db(k_balanced)
 
-    # Add the electrode imbalance on the lead that leaves the lower 1 % point
+    # Add the electrode imbalance in the electrode lead that leaves the lower 1 % point
     k_extra = {}
     for lead, table in channel["common_extra"].items():
         k_extra[lead] = measure.value_at(table["frequency"], table["v(out)"], CM_HZ) / gain_dm - k_nominal
