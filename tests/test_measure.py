@@ -108,6 +108,144 @@ def test_value_at_off_grid(response):
     assert abs(value - bandpass(2.5e3)) < 2e-3 * abs(bandpass(2.5e3))
 
 
+# Phase that wraps between two grid points: 170 degrees, then -170 degrees (190 unwrapped)
+WRAP_HZ = [40.0, 45.0, 48.0, 50.0, 55.0, 60.0]
+WRAP_DEG = [150.0, 160.0, 170.0, -170.0, -160.0, -150.0]
+WRAP_MAGNITUDE = 2.0
+WRAP_AT = 49.0
+
+
+def wrapped_sweep(tmp_path, direction):
+    # direction 1 turns up through 180 degrees, -1 turns down through -180 degrees
+    phase = np.radians(direction * np.array(WRAP_DEG))
+    path = write_wrdata(tmp_path / "wrap.dat", WRAP_HZ, {"v(out)": WRAP_MAGNITUDE * np.exp(1j * phase)})
+    vectors = read_wrdata(path)
+    return vectors["frequency"], vectors["v(out)"]
+
+
+def wrapped_phase_deg(direction):
+    # The phase at 49 Hz, interpolated in log f between 170 degrees at 48 Hz and 190 degrees at 50 Hz
+    weight = math.log(WRAP_AT / 48.0) / math.log(50.0 / 48.0)
+    return direction * (170.0 + 20.0 * weight)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_value_at_interpolates_across_a_phase_wrap(tmp_path, direction):
+    frequency, out = wrapped_sweep(tmp_path, direction)
+    value = value_at(frequency, out, WRAP_AT)
+    expected = WRAP_MAGNITUDE * np.exp(1j * math.radians(wrapped_phase_deg(direction)))
+    print("value at 49 Hz across the wrap", value, "expected", expected)
+    assert abs(value) == pytest.approx(WRAP_MAGNITUDE, rel=1e-6)
+    assert value.real == pytest.approx(-WRAP_MAGNITUDE, rel=1e-3)
+    assert abs(value - expected) < 1e-5 * WRAP_MAGNITUDE
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_phase_at_interpolates_across_a_phase_wrap(tmp_path, direction):
+    frequency, out = wrapped_sweep(tmp_path, direction)
+    value = phase_deg_at(frequency, out, WRAP_AT)
+    print("phase at 49 Hz across the wrap", value, "expected", wrapped_phase_deg(direction))
+    # Compare on the circle, so that 180 and -180 degrees are the same phase
+    assert math.cos(math.radians(value)) == pytest.approx(-1, abs=1e-3)
+    assert math.cos(math.radians(value - wrapped_phase_deg(direction))) == pytest.approx(1, abs=1e-9)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_gain_at_across_a_phase_wrap_is_the_magnitude(tmp_path, direction):
+    frequency, out = wrapped_sweep(tmp_path, direction)
+    value = gain_db_at(frequency, out, WRAP_AT)
+    print("gain at 49 Hz across the wrap", value)
+    assert value == pytest.approx(20 * math.log10(WRAP_MAGNITUDE), abs=1e-6)
+
+
+def test_value_at_a_real_sweep_across_a_sign_change(tmp_path):
+    # A real vector that changes sign between grid points is a wrap of 180 degrees; the value stays real
+    frequency = np.array([40.0, 48.0, 50.0, 60.0])
+    path = write_wrdata(tmp_path / "real.dat", frequency, {"v(out)": np.array([-2.0, -2.0, -2.0, -2.0])})
+    vectors = read_wrdata(path)
+    value = value_at(vectors["frequency"], vectors["v(out)"], WRAP_AT)
+    print("value of a negative real sweep", value)
+    assert isinstance(value, float)
+    assert value == pytest.approx(-2.0, rel=1e-9)
+
+
+# A sweep read as the benches read theirs, with one point of a ratio of vectors made NaN or infinite,
+# as 0/0 or x/0 makes it when a denominator vector is zero there
+BAD_HZ = 100.0
+
+
+def bad_ratio(tmp_path, bad, index):
+    frequency = sweep(1, 1e4, 10)
+    out = bandpass(frequency)
+    reference = np.ones_like(out)
+    if bad == "nan":
+        out[index] = 0
+    reference[index] = 0
+    path = write_wrdata(tmp_path / "ratio.dat", frequency, {"v(out)": out, "v(ref)": reference})
+    vectors = read_wrdata(path)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = vectors["v(out)"] / vectors["v(ref)"]
+    assert (np.isnan(ratio[index]) if bad == "nan" else np.isinf(ratio[index]))
+    assert np.sum(~np.isfinite(ratio)) == 1
+    return vectors["frequency"], ratio
+
+
+def bad_density(tmp_path, bad, index):
+    # Output noise over a gain read in the same run, as the model refers the deck's noise
+    frequency = sweep(0.3, 3e3, 10) * 1.07
+    onoise = np.full(len(frequency), 4e-7)
+    gain = np.full(len(frequency), 100.0 + 0j)
+    if bad == "nan":
+        onoise[index] = 0
+    gain[index] = 0
+    path = write_wrdata(tmp_path / "noise.dat", frequency, {"onoise_spectrum": onoise, "v(out)": gain})
+    vectors = read_wrdata(path)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        density = vectors["onoise_spectrum"] / np.abs(vectors["v(out)"])
+    assert (np.isnan(density[index]) if bad == "nan" else np.isinf(density[index]))
+    return vectors["frequency"], density
+
+
+# Bad point next to the frequency asked for, or at the far end of the sweep
+BAD_PLACES = {"bracket": 20, "far": -1}
+MEASURES = {
+    "value_at": lambda frequency, values: value_at(frequency, values, BAD_HZ + 7),
+    "gain_db_at": lambda frequency, values: gain_db_at(frequency, values, BAD_HZ + 7),
+    "phase_deg_at": lambda frequency, values: phase_deg_at(frequency, values, BAD_HZ + 7),
+}
+
+
+@pytest.mark.parametrize("bad", ["nan", "inf"])
+@pytest.mark.parametrize("place", sorted(BAD_PLACES))
+@pytest.mark.parametrize("measure", sorted(MEASURES))
+def test_non_finite_point_in_a_sweep_raises(tmp_path, measure, place, bad):
+    frequency, ratio = bad_ratio(tmp_path, bad, BAD_PLACES[place])
+    assert frequency[20] == pytest.approx(BAD_HZ)
+    with pytest.raises(MeasurementError, match="NaN or infinite"):
+        result = MEASURES[measure](frequency, ratio)
+        print(measure, "returned", result, "with", bad, "at the", place, "point")
+
+
+@pytest.mark.parametrize("bad", ["nan", "inf"])
+@pytest.mark.parametrize("place", ["inside", "outside"])
+def test_non_finite_point_in_a_noise_sweep_raises(tmp_path, place, bad):
+    # Inside the band, or below 1 Hz where the band does not reach
+    index = 10 if place == "inside" else 0
+    frequency, density = bad_density(tmp_path, bad, index)
+    assert (1 < frequency[index] < 1000) == (place == "inside")
+    with pytest.raises(MeasurementError, match="NaN or infinite"):
+        result = integrated_noise(frequency, density, 1, 1000)
+        print("integrated noise returned", result, "with", bad, place, "the band")
+
+
+@pytest.mark.parametrize("name", ["nan_value.dat", "infinite_value.dat"])
+def test_non_finite_case_files_raise_in_the_reader(name):
+    # The reader stops a NaN or an inf that ngspice writes before any figure is taken from it
+    with pytest.raises(MeasurementError, match="non-finite"):
+        vectors = read_wrdata(CASES / name)
+        integrated_noise(vectors["frequency"], vectors["onoise_spectrum"], 10, 100)
+
+
 def test_value_outside_sweep_raises(response):
     frequency, out = response
     for f0 in (0.005, 2e6):
