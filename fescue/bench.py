@@ -327,7 +327,7 @@ def run(header, cells, folder):
     blocks = block_runs(folder, header, cells, leaves, rest, nodes)
     arrays = network(leaves, blocks)
     say(f"{corner}: units at XN {arrays['counts_n']}, at XP {arrays['counts_p']}")
-    amplifier = amplifier_runs(folder, header, cells, rest, nodes, blocks["gate_n"])
+    amplifier = amplifier_runs(folder, header, cells, rest, nodes)
     channel = channel_runs(folder, header, cells, classes)
 
     figures = assemble(corner, temperature, matching, leaves, classes, blocks, arrays, amplifier, channel, folder)
@@ -367,7 +367,7 @@ Xamp vdd 0 inp inn aout ibias fescue_amp
 Vra ra 0 dc {rest['xdut.xn']:.9g} ac 1
 Vrb rb 0 dc {rest['xdut.vcmn']:.9g}
 Vsettle settle 0 dc 0
-Xpr vdd 0 ra rb settle fescue_pseudores
+Xpr vdd 0 ra rb settle settle ibias fescue_pseudores
 
 Xbias vdd 0 ibias pbias fescue_bias
 Xref vdd vref reference
@@ -436,13 +436,15 @@ echo "gate p $&gatep"
     }
 
 
-def amplifier_runs(folder, header, cells, rest, nodes, gate_n):
+def amplifier_runs(folder, header, cells, rest, nodes):
     """Loop gain and input noise of the amplifier alone, closed by its own capacitors.
 
-    The deck's capacitors are not the channel's, so a wrong Ctot of the channel shows as a noise
-    disagreement instead of cancelling. In open loop N1 swings far from its closed-loop state and
-    charges the gates through the cascode and the pair's drain overlap, so the input noise read
-    that way is 0.65 dB low; the deck's noise gain is therefore kept near the channel's.
+    The deck's output noise is referred to the amplifier's input by the deck's own gain from INP
+    to OUT, read in the deck's own .ac on the .noise grid, so no measured capacitance enters the
+    referral and a wrong Ctot of the channel shows as a noise disagreement instead of cancelling.
+    In open loop N1 swings far from its closed-loop state and charges the gates through the
+    cascode and the pair's drain overlap, so the input noise read that way is 0.65 dB low; the
+    deck's noise gain is therefore kept near the channel's.
     """
     deck = f"""model amplifier, closed loop
 .include {header}
@@ -493,13 +495,13 @@ wrdata amplifier_ac.txt v(out) v(inp) v(inn)
     if len(noise["frequency"]) != len(response["frequency"]) or not np.allclose(noise["frequency"], response["frequency"]):
         raise SimulationError("amplifier: .ac and .noise are not on one frequency grid")
 
-    # Refer the output noise to the input through the deck's own noise gain
-    ctot = DECK_FEEDBACK_F + DECK_SHUNT_N_F + gate_n
+    # Refer the output noise to the amplifier's input by the deck's own closed-loop gain from INP,
+    # as its .ac reads it; VIN sits behind the deck's input divider, which holds the pair's gate
     gain = response["v(out)"] / (response["v(inp)"] - response["v(inn)"])
-    loop = gain * DECK_FEEDBACK_F / ctot
-    noise_gain = np.abs(ctot / DECK_FEEDBACK_F / (1 + 1 / loop))
-    return {"frequency": response["frequency"], "gain": gain, "noise": noise["onoise_spectrum"] / noise_gain,
-            "ctot": ctot}
+    noise = model.refer_to_input(noise["onoise_spectrum"], response["v(out)"], response["v(inp)"])
+    # The deck's Ctot as its own .ac reads it, Cf over the feedback fraction v(inn)/v(out)
+    feedback = measure.value_at(response["frequency"], response["v(inn)"] / response["v(out)"], GAIN_HZ)
+    return {"frequency": response["frequency"], "gain": gain, "noise": noise, "ctot": DECK_FEEDBACK_F / abs(feedback)}
 
 
 def channel_runs(folder, header, cells, classes):

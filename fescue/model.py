@@ -121,6 +121,20 @@ def input_noise_density(frequency, amplifier, cin_p, cin_n, cf, ctot_p, ctot_n,
     return np.sqrt(output) / gain_p
 
 
+def refer_to_input(output_noise, out, inp):
+    """Input density of an amplifier from a deck's output density, over the deck's own gain |OUT/INP|.
+
+    OUT and INP are the deck's .ac response on the grid of its .noise, so the referral holds no
+    capacitance that the model also uses.
+    """
+    output_noise, out, inp = (np.asarray(values) for values in (output_noise, out, inp))
+    if not (output_noise.shape == out.shape == inp.shape):
+        raise ModelError("the deck's noise and gain are not on one frequency grid")
+    if not (np.all(np.isfinite(out)) and np.all(np.isfinite(inp))) or np.any(out == 0) or np.any(inp == 0):
+        raise ModelError("the deck's gain from its input is zero or not finite")
+    return np.abs(output_noise) / np.abs(out / inp)
+
+
 def noise_error_db(model_rms, transistor_rms):
     return abs(20 * math.log10(model_rms / transistor_rms))
 

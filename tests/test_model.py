@@ -96,6 +96,46 @@ def test_shifter_noise_through_the_pseudo_resistor():
     assert density[0] == pytest.approx(expected, rel=1e-9)
 
 
+def deck_response(frequency, open_loop, feedback_fraction, divider):
+    """.ac of a closed-loop deck: VIN = 1 reaches INP through a divider, OUT = INP A/(1 + A b)."""
+    inp = np.full(len(frequency), divider, dtype=complex)
+    out = inp * open_loop / (1 + open_loop * feedback_fraction)
+    return out, inp
+
+
+def test_deck_noise_is_referred_by_the_deck_gain_from_its_input():
+    frequency = np.array([1.0, 10.0, 100.0])
+    density = np.array([30e-9, 12e-9, 8e-9])
+    open_loop = 3e4 * np.exp(-1j * np.array([0.1, 0.5, 1.2]))
+    feedback_fraction = 0.5e-12 / 54.7e-12
+    for divider in (1.0, 0.18):
+        out, inp = deck_response(frequency, open_loop, feedback_fraction, divider)
+        onoise = density * np.abs(open_loop / (1 + open_loop * feedback_fraction))
+        referred = model.refer_to_input(onoise, out, inp)
+        print("divider", divider, "referred", referred)
+        assert np.allclose(referred, density, rtol=1e-12)
+
+
+def test_deck_referral_follows_the_deck_not_a_capacitance():
+    # A deck whose feedback fraction differs from any assumed Ctot is referred by what it does
+    frequency = np.array([1.0, 100.0])
+    density = np.full(2, 10e-9)
+    for ctot in (50.5e-12, 56.4e-12, 60e-12):
+        out, inp = deck_response(frequency, np.full(2, 1e9), 0.5e-12 / ctot, 0.18)
+        onoise = density * ctot / 0.5e-12
+        assert np.allclose(model.refer_to_input(onoise, out, inp), density, rtol=1e-6)
+
+
+def test_deck_referral_rejects_a_broken_gain():
+    onoise = np.full(3, 1e-6)
+    with pytest.raises(model.ModelError):
+        model.refer_to_input(onoise, np.ones(2), np.ones(2))
+    with pytest.raises(model.ModelError):
+        model.refer_to_input(onoise, np.array([1.0, 0.0, 1.0]), np.ones(3))
+    with pytest.raises(model.ModelError):
+        model.refer_to_input(onoise, np.ones(3), np.array([1.0, 0.0, 1.0]))
+
+
 def test_noise_error_is_a_magnitude_in_both_orders():
     assert model.noise_error_db(2.0, 1.0) == pytest.approx(6.0206, rel=1e-4)
     assert model.noise_error_db(1.0, 2.0) == pytest.approx(6.0206, rel=1e-4)
