@@ -80,8 +80,10 @@ class Nets:
                 shapes.next()
 
     def probe(self, layer, point):
+        # Key a net by its circuit too, because cluster ids repeat between circuits and a net
+        # that stays inside a subcell is reported in that subcell's circuit.
         net = self.l2n.probe_net(self.layers[layer], db.DPoint(point.x * self.dbu, point.y * self.dbu))
-        return net.cluster_id if net is not None else None
+        return (net.circuit().name, net.cluster_id) if net is not None else None
 
     def named(self, name):
         """Net of the labels NAME; all of them must sit on one net"""
@@ -95,10 +97,12 @@ class Nets:
 
     def shapes(self, net, layer):
         circuit = self.l2n.netlist().top_circuit()
-        for candidate in circuit.each_net():
-            if candidate.cluster_id == net:
-                return self.l2n.shapes_of_net(candidate, self.layers[layer], True)
-        fail(f"net {net} is not in the top circuit")
+        name, cluster = net
+        if name == circuit.name:
+            for candidate in circuit.each_net():
+                if candidate.cluster_id == cluster:
+                    return self.l2n.shapes_of_net(candidate, self.layers[layer], True)
+        fail(f"net {cluster} of {name} is not in the top circuit")
 
     def gates_of(self, net):
         return self.gate & self.shapes(net, "GatPoly")
@@ -169,7 +173,7 @@ def pair(nets, layout, cell):
         if high > 0:
             worst = max(worst, abs(areas["INP"] - areas["INN"]) / high * 100)
     figures.append(("pair_wiring_mismatch_pct", worst))
-    return figures
+    return figures, gates["INP"] + gates["INN"]
 
 
 def mirror(nets, layout, cell):
@@ -232,7 +236,77 @@ def mirror(nets, layout, cell):
             print(f"mirror: no NWell within {NWELL_SEARCH} um, so the figure is the search distance", flush=True)
         space = min(spaces) if spaces else NWELL_SEARCH
     figures.append(("mirror_nwell_um", space))
-    return figures
+    return figures, gates
+
+
+def rows_of(units):
+    """Unit boxes in rows whose Activ overlaps in y, each row from left to right"""
+    rows = []
+    for unit in sorted(units, key=lambda box: (box.center().y, box.left)):
+        if rows and unit.bottom < rows[-1][0].top and unit.top > rows[-1][0].bottom:
+            rows[-1].append(unit)
+        else:
+            rows.append([unit])
+    return [sorted(row, key=lambda box: box.left) for row in rows]
+
+
+def spacing(row):
+    steps = [b.center().x - a.center().x for a, b in zip(row, row[1:])]
+    return min(steps) if steps else None
+
+
+def dummy_beside(unit, side, step, dummies):
+    """Gap from UNIT's Activ to the nearest dummy gate on SIDE within STEP of its centre, or None"""
+    middle = unit.center().x
+    gaps = []
+    for gate in dummies.each():
+        box = gate.bbox()
+        if box.top <= unit.bottom or box.bottom >= unit.top:
+            continue
+        if side == "left" and box.right <= unit.left and middle - box.right <= step:
+            gaps.append(unit.left - box.right)
+        if side == "right" and box.left >= unit.right and box.left - middle <= step:
+            gaps.append(box.left - unit.right)
+    return min(gaps) if gaps else None
+
+
+def guards(nets, layout, cell, groups):
+    """End units of the pair's and the mirror's rows with no dummy beside them"""
+    dbu = layout.dbu
+    dummies = nets.gates_of(nets.named("VSS"))
+    print(f"dummies: {dummies.count()} gate fingers on VSS", flush=True)
+    activ = db.Region(cell.begin_shapes_rec(layout.find_layer(*ACTIV)))
+    activ.merge()
+
+    unguarded = 0
+    for group, gates in groups.items():
+        units = [island.bbox() for island in activ.interacting(gates).each()]
+        if not units:
+            fail(f"no Activ under the gates of the {group}")
+        rows = rows_of(units)
+
+        # A row of one unit takes the smallest spacing of its group's other rows.
+        known = [spacing(row) for row in rows if len(row) > 1]
+        if not known:
+            fail(f"no row of the {group} holds two units, so its unit spacing is unknown")
+
+        for k, row in enumerate(rows):
+            step = spacing(row) or min(known)
+            ends = {"left": row[0], "right": row[-1]}
+            words, missing = [], 0
+            for side, unit in ends.items():
+                gap = dummy_beside(unit, side, step, dummies)
+                if gap is None:
+                    missing += 1
+                    words.append(f"{side} end unguarded")
+                else:
+                    words.append(f"{side} end dummy {gap * dbu:.2f} um out")
+            if len(row) == 1:
+                missing = min(missing, 1)
+            unguarded += missing
+            print(f"{group} row {k + 1} at y {row[0].center().y * dbu:.1f} um, {len(row)} units "
+                  f"{step * dbu:.2f} um apart: " + ", ".join(words), flush=True)
+    return [("unguarded_end_units", unguarded)]
 
 
 def main():
@@ -251,9 +325,12 @@ def main():
 
     print("extracting the connectivity", flush=True)
     nets = Nets(layout, cell)
-    figures = pair(nets, layout, cell) + mirror(nets, layout, cell)
+    figures, pair_gates = pair(nets, layout, cell)
+    mirror_figures, mirror_gates = mirror(nets, layout, cell)
+    figures += mirror_figures
+    figures += guards(nets, layout, cell, {"pair": pair_gates, "mirror": mirror_gates})
     for name, value in figures:
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
 
 
 if __name__ == "__main__":
