@@ -29,19 +29,8 @@ Cadc out 0 2p
 .control
 * keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, after 20 ms of settling
 tran 5u 60m 20m
-linearize v(out) v(skinp) v(skinn)
-* rest level of OUT over each half of the record, two whole periods of 50 Hz each
-meas tran first_half avg v(out) from=20m to=40m
-meas tran second_half avg v(out) from=40m to=60m
-let record_drift_mv = 1e3*(second_half - first_half)
-echo "OUT rest level moved $&record_drift_mv mV between the halves of the record"
-let w = 2*pi*100
-let vin = v(skinp) - v(skinn)
-let out_sin = mean(v(out)*sin(w*time))
-let out_cos = mean(v(out)*cos(w*time))
-let in_sin = mean(vin*sin(w*time))
-let in_cos = mean(vin*cos(w*time))
-let gain = 10*log10((out_sin^2 + out_cos^2)/(in_sin^2 + in_cos^2))
-echo "gain_db = $&gain"
+
+* project OUT on 100 Hz, 50 Hz and 150 Hz
+.include benches/projection.inc
 .endc
 .end
