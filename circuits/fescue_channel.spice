@@ -8,11 +8,15 @@ XB VDD VSS IBIAS PBIAS fescue_bias
 XA VDD VSS XP XN OUT IBIAS fescue_amp
 
 * input and feedback arrays
-XC VDD VSS INP INN XP XN OUT VREF RANGE SETTLE fescue_caparray
+* The range units follow SSN, which falls after the settle switches have turned weak.
+XC VDD VSS INP INN XP XN OUT VREF RANGE SSN fescue_caparray
+
+* release of SETTLE
+XT VDD VSS PBIAS SETTLE SSN HOLD fescue_release
 
 * DC path of the virtual grounds
-XRP VDD VSS XP VCMP SETTLE fescue_pseudores
-XRN VDD VSS XN VCMN SETTLE fescue_pseudores
+XRP VDD VSS XP VCMP SETTLE HOLD IBIAS fescue_pseudores
+XRN VDD VSS XN VCMN SETTLE HOLD IBIAS fescue_pseudores
 XS VDD VSS PBIAS VREF OUT VCMP VCMN fescue_cmshift
 
 .ends fescue_channel

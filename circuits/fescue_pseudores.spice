@@ -1,5 +1,5 @@
 * Pseudo-resistor with settle switch
-.subckt fescue_pseudores VDD VSS A B SETTLE
+.subckt fescue_pseudores VDD VSS A B SETTLE HOLD IBIAS
 
 * Back-to-back MOS-bipolar stacks
 * Each element has gate and drain on its outer node and source and n-well on its inner node.
@@ -12,9 +12,26 @@ XMB2 NB NB MID MID sg13_hv_pmos w=0.3u l=10u ng=1 $ mirror of the A-side stack
 XMB1 B B NB NB sg13_hv_pmos w=0.3u l=10u ng=1 $ mirror of the A-side stack
 
 * Settle switch
+* Its gate sits at VSS while SETTLE is high, at the replica's gate WG while HOLD stays high
+* after SETTLE falls, and at VDD once HOLD falls.
 XMS A GATE B B sg13_hv_pmos w=0.3u l=6u ng=1 $ minimum W*L that still gives about 2 MOhm at tt
+
+* Weak hold replica
+* With its gate at WG the switch carries 1/K of the replica's current at saturation, so in
+* weak inversion its conductance near A = B is I/(K Vt).
+XMR WG WG B B sg13_hv_pmos w=7.2u l=6u ng=24 $ K = 24 fingers of the switch's own width and length
+XMK1 WG IBIAS K1 VSS sg13_lv_nmos w=0.15u l=30u ng=1 $ five in series take about 2 nA, a few % of the shifter's 50 nA
+XMK2 K1 IBIAS K2 VSS sg13_lv_nmos w=0.15u l=30u ng=1 $ five in series take about 2 nA
+XMK3 K2 IBIAS K3 VSS sg13_lv_nmos w=0.15u l=30u ng=1 $ five in series take about 2 nA
+XMK4 K3 IBIAS K4 VSS sg13_lv_nmos w=0.15u l=30u ng=1 $ five in series take about 2 nA
+XMK5 K4 IBIAS K5 VSS sg13_lv_nmos w=0.15u l=30u ng=1 $ five in series take about 2 nA
+XMKE K5 HOLD VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 $ replica current only while HOLD is high; thick oxide, whose higher threshold leaks little when off
 
 * Switch driver
 XMDN GATE SETTLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum size, one small gate load
-XMDP GATE SETTLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum size, one small gate load
+XMDP GATE HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum size, one small gate load
+XMWN SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum size
+XMWP SETTLEB SETTLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum size
+XMPW GATE SETTLEB PW VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ passes WG to the gate once SETTLE falls
+XMPH PW HOLD WG VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ and only while HOLD is high, so VDD never reaches the replica's drain junction
 .ends fescue_pseudores

@@ -8,7 +8,7 @@ from sim_record import CORES, INPUTS, ROOT, RunFailed, check_unchanged, commit, 
 from sim_record import sim as run_bench
 
 CONFIG = "signoff/fescue.toml"
-BENCHES = ["ac_40db", "ac_20db", "open_loop", "noise_40db", "cm_50hz", "op_point"]
+BENCHES = ["ac_40db", "ac_20db", "open_loop", "noise_40db", "cm_50hz", "op_point", "release"]
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CORES_OF = {False: "extracted core", True: "schematic core"}
 CORE_KINDS = (False, True)
@@ -41,7 +41,8 @@ def write(path, results, benches, corners, head, changed, inputs, minutes):
         "layout and once from its schematic. They are the figures that "
         f"`signoff sim {CONFIG} BENCH --corner CORNER --samples {SAMPLES}` printed, with `--schematic` for the "
         "schematic core, as its least, greatest and sigma. op_point's output_offset_mv is OUT - VREF at the "
-        "operating point. "
+        "operating point with SETTLE high, and release's released_v is OUT - VREF in volts 1 ms after the settle "
+        "switches open, the offset that the channel keeps in use. "
         f"You can make the record again with `make mismatch`, which took {minutes:.1f} minutes on {CORES} cores "
         f"for this one. {tree_note(head, changed, inputs)}",
         "",

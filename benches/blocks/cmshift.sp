@@ -19,8 +19,11 @@ Xdut vdd vss pbias vref out vcmp vcmn fescue_cmshift
 * With SETTLE low at ss_cold, XP and XN hang on currents below the PSP resolution, and the
 * operating point often fails to a transient one that leaves them near 0 V.
 Vsettle settle 0 {vdd}
-Xloadp vdd 0 xp vcmp settle fescue_pseudores
-Xloadn vdd 0 xn vcmn settle fescue_pseudores
+Xloadp vdd 0 xp vcmp settle settle ibias fescue_pseudores
+Xloadn vdd 0 xn vcmn settle settle ibias fescue_pseudores
+* Stand in for the amplifier's 1 uA IBIAS diode, which biases the weak hold replicas
+Iamp 0 ibias 1u
+XMB0 ibias ibias 0 0 sg13_lv_nmos w=4u l=4u ng=4
 Cxp xp 0 24p
 Cxn xn 0 24p
 

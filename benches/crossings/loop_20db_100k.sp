@@ -15,11 +15,12 @@ Xrange range level value={vdd}
 Xsettle settle level value=0
 
 * channel blocks as in fescue_channel, with the probe between the amplifier and OUT
+* SETTLE is static here, so HOLD and the range units follow it and the release timer is left out
 Xbias vdd 0 ibias pbias fescue_bias
 Xamp vdd 0 xp xn amp_out ibias fescue_amp
 Xarray vdd 0 inp inn xp xn out vref range settle fescue_caparray
-Xresp vdd 0 xp vcmp settle fescue_pseudores
-Xresn vdd 0 xn vcmn settle fescue_pseudores
+Xresp vdd 0 xp vcmp settle settle ibias fescue_pseudores
+Xresn vdd 0 xn vcmn settle settle ibias fescue_pseudores
 Xshift vdd 0 pbias vref out vcmp vcmn fescue_cmshift
 Cadc out 0 2p
 

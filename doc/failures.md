@@ -42,6 +42,16 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 **No operating point at ss_cold with SETTLE low.** At ss_cold the pseudo-resistors reach 690 TOhm, and the same resolution leaves 5 mV of jitter at XP and XN. ac_20db read -125 dB there, from a transient fallback with OUT at the rail. The XN row of the matrix is about 1e-15 S, below ngspice's default pivot threshold of 1e-13, so the .ac and .noise benches set pivtol to 1e-22, which brought ac_20db to 19.99 dB at ss_cold. Those benches also refuse an operating point with OUT more than 50 mV from VREF, because one run with a smaller relative pivot threshold converged without a fallback to a wrong state. Four of 20 mismatch samples of loop_20db at ss_cold still found no operating point, and with the planted Cc fault the nominal ss_cold run failed the same way, so the fault check read an error instead of a catch. The loop bench now holds the zero-current point of each virtual ground with a 1e9 H inductor across its pseudo-resistor, which is open at the loop's crossover, and all 60 samples converge. The transient benches start with SETTLE high, as after power-up, and meet their rows at ss_cold.
 
+## Release of SETTLE
+
+**A release that multiplied the offset by ten.** SETTLE used to open the settle switches and return the nine range units from OUT to VREF at the same moment. The units' charge then added nine times OUT - VREF to OUT. With the release bench on that circuit (main a5934c1, the bench's HOLD read replaced by SETTLE's own fall), OUT - VREF went from 0.235 mV held to 2.332 mV 1 ms after the release at tt, from 0.224 to 2.227 mV at ss_cold and from 0.279 to 2.752 mV at ff_hot, a change of 2.10, 2.00 and 2.47 mV against the 1 mV of release_shift. The order cannot simply be reversed, because one feedback unit with the switches still strong is the state of the settle-decode fault, with about 15 deg of phase margin (loop_release_40db with SETTLE held high reads 14.7 deg at tt). The release now passes through a weak state: when SETTLE falls each switch's gate moves to a replica bias that leaves it at about 240 to 310 MOhm, which keeps 80 deg of phase margin with one or ten feedback units, the range units follow about 10 us later, and HOLD opens the switches about 0.5 ms later, some eight time constants of the weak state against one unit. The change then reads 0.005, 0.023 and 0.005 mV.
+
+**A hold timer on a leaking capacitor.** The first HOLD timer charged a 200 um2 sg13_lv PMOS capacitor from a stack of current sources at PBIAS. It fell after 131 us at tt, 319 us at ss_cold and 41 us at ff_hot, and the same delay came back with a quarter of the charging current. The thin oxide of that area passes about 5 nA at 0.3 V of gate bias at tt, more than the stack's 3 nA, so the oxide set the delay. The capacitor is now an sg13_hv PMOS of 800 um2, and HOLD falls after 505, 490 and 452 us (block_release).
+
+**A replica that loaded the shifter.** The weak state's replica draws about 2 nA from the shifter output through a stack at IBIAS, turned off by an enable switch once HOLD falls. With an sg13_lv switch of minimum length the off stack still drew 46 pA at tt and 1.5 nA at ff_hot from B, enough to move the follower by a millivolt; a 1 um sg13_lv switch left 1.5 nA at ff_hot. An sg13_hv switch leaves 0.11 pA at tt and 3.5 pA at ff_hot (block_pseudores, i_leak_b_fa). With HOLD low the pass gate to the switch's gate also opens, so VDD no longer forward-biases the replica's drain junction.
+
+**Operating points without gmin stepping.** To save time the configuration once added `noopiter gminsteps=0`, which cut the Newton iterations of a channel operating point at ss_cold from 2037 to 390. The release bench at ss_cold then changed OUT by 2.54 mV, rising about 2 mV/ms after the switches opened, while the schematic core held it within 2 uV. Without gmin stepping the operating point failed at ss_cold, source stepping failed too, and ngspice fell back to its transient operating point, which left the electrodes' 47 nF charged (21.7 nA in the electrodes at the start). Their discharge, with the electrode's 2.4 ms time constant, moved OUT. The options were taken out again, and the change reads 0.023 mV at ss_cold. The release bench now refuses a start with more than 10 pA in the electrodes, which the same options trip.
+
 ## Benches
 
 **Probes lost in the extraction.** Once the channel simulated the extracted core, `open_loop` and `op_point` stopped, because they probed `@n.xdut.xs23.xm11` and `v(xdut.xa.xs1.tail)`, and `startup` read IBIAS at the core's XMB0. Extraction renumbers the devices and names inner nets as `xs1_tail`. The benches now read the tail as `xs1_tail`, IBIAS at the output pair of the bias block, which stays schematic, and no longer print the stage-2 transconductances.
