@@ -11,7 +11,7 @@ Vn skinn body dc 0 ac 0
 Xep skinp leadp electrode
 Xen skinn leadn electrode
 
-* further electrode of 51k in parallel with 47n, switched into one lead at a time; 1m is a closed lead
+* closed leads, 1m in parallel with 1p; the further electrode is applied to the lead currents afterwards
 Rextrap leadp inp 1m noisy=0
 Cextrap leadp inp 1p
 Rextran leadn inn 1m noisy=0
@@ -28,43 +28,69 @@ Cadc out 0 2p
 * DC hold of the virtual grounds
 .include benches/hold.inc
 
+* Accept the operating point to 10 mV and let pivots as small as the pseudo-resistors'
+* conductance stand, as the other small-signal benches do. Without them source stepping
+* fails at ss_cold and the transient fallback fails too.
+.option vntol=1e-2 pivtol=1e-22
+
+* Skip the first Newton pass and gmin stepping. Source stepping solved all 15 runs tried of
+* both loop and common-mode benches in a fifth of the CPU time, and the figures agreed with
+* gmin stepping within 0.05 dB and 0.01 deg.
+.option noopiter gminsteps=0
+
 .control
-* refuse an operating point that left OUT away from VREF, such as a transient fallback
+* keep the operating point of each analysis for the rest check
+option keepopinfo
+
+* Solve the operating point once before the sweeps. The first solve of a run leaves the inner
+* nodes of the pseudo-resistors about 0.24 V from where every later solve puts them, which moves
+* the CMRR by up to 0.02 dB, so both sweeps must start from a later solve.
 op
-let rest = abs(v(out) - v(vref))
-if rest > 0.05
-  echo "Error: OUT rests $&rest V away from VREF at the operating point"
-  quit 1
+
+* common mode: 1 V at the body through both closed leads
+ac lin 1 50 50
+set body_sweep = $curplot
+let common = v(out)
+let body_p = -i(Vp)
+let body_n = -i(Vn)
+
+* INP lead alone: 1 V in series with its electrode
+alter Vbody acmag=0
+alter Vp acmag=1
+ac lin 1 50 50
+let plus = v(out)
+let plus_p = -i(Vp)
+let plus_n = -i(Vn)
+
+* refuse an operating point that left OUT away from VREF, such as a transient fallback
+foreach solve op1 op2 op3
+  let rest = abs({$solve}.v(out) - {$solve}.v(vref))
+  if rest > 0.05
+    echo "Error: OUT rests $&rest V away from VREF at operating point $solve"
+    quit 1
+  end
 end
 
-* common mode: 1 V at the body through both electrodes, balanced and with the further electrode in each lead
-ac lin 1 50 50
-let common = v(out)
-alter Rextrap 51k
-alter Cextrap 47n
-ac lin 1 50 50
-let common_p = v(out)
-alter Rextrap 1m
-alter Cextrap 1p
-alter Rextran 51k
-alter Cextran 47n
-ac lin 1 50 50
-let common_n = v(out)
-alter Rextran 1m
-alter Cextran 1p
+* INN lead alone, by superposition: the body drives both leads
+let minus = {$body_sweep}.common - plus
+let minus_n = {$body_sweep}.body_n - plus_n
 
 * differential: 0.5 V on each side in opposite phase
-alter Vbody acmag=0
-alter Vp acmag=0.5
-alter Vn acmag=0.5
-alter Vn acphase=180
-ac lin 1 50 50
-let differential = v(out)/(v(skinp) - v(skinn))
+let differential = (plus - minus)/2
+
+* Put the further electrode of 51k in parallel with 47n into one lead at a time in place of its
+* closed lead. By the substitution theorem the change dz of the lead impedance is a source of
+* -dz times the lead current in series with that lead, so the lead's own transfer functions give
+* the common mode without a third sweep.
+let omega = 2*pi*real(frequency)
+let dz = 1/(1/51k + j(omega*47n)) - 1/(1/1m + j(omega*1p))
+let common_p = {$body_sweep}.common - dz*plus*{$body_sweep}.body_p/(1 + dz*plus_p)
+let common_n = {$body_sweep}.common - dz*minus*{$body_sweep}.body_n/(1 + dz*minus_n)
 
 * take the electrode lead whose imbalance leaves the larger ratio
-let ratio_balanced = ac1.common/differential
-let ratio_p = ac2.common_p/differential
-let ratio_n = ac3.common_n/differential
+let ratio_balanced = {$body_sweep}.common/differential
+let ratio_p = common_p/differential
+let ratio_n = common_n/differential
 let ratio = ratio_p
 if abs(ratio_n) > abs(ratio_p)
   let ratio = ratio_n
