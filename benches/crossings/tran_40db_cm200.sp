@@ -7,20 +7,39 @@ tran_40db_cm200 transient gain at 100 Hz, 40 dB range, 0.2 V of 50 Hz common mod
 * 0.24 mV/ms, which leaks into every projection below.
 .options method=trap
 
+* Solve the operating point by dynamic gmin stepping. At ss_cold source stepping fails, and the
+* transient operating point that follows leaves the pair off (XP 0.62 V, XN 0.40 V, TAIL at 0 V).
+.options gminsteps=1
+
 * supply, reference and electrodes: 1 mV differential at 100 Hz on 0.2 V of 50 Hz common mode
 Vdd vdd 0 {vdd}
 Xref vdd vref reference
-Vbody body 0 dc {vdd/2} sin({vdd/2} 0.2 50)
 Vp skinp body dc 0.3 sin(0.3 0.5m 100)
 Vn skinn body dc 0 sin(0 0.5m 100 0 0 180)
 Xep skinp inp electrode
 Xen skinn inn electrode
+
+* The body starts at 72 deg, so it is at its positive peak as SETTLE falls at 1 ms. Of ten release
+* phases tried at ss_cold on the nominal sample (every 45 deg, then 80 and 100 deg) the peak gave
+* the least tail margin and the largest h3.
+Vbody body 0 dc {vdd/2} sin({vdd/2} 0.2 50 0 0 72)
 
 * range and settle pins
 Xrange range level value=0
 * SETTLE is held high for the first 1 ms, as after power-up
 Vsettle settle_src 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
 Rsettle settle_src settle 1k
+
+* Hold the step to a few us across the SSN edge (1.000 to 1.032 ms) and the HOLD edge (1.40 to
+* 1.62 ms) with idle breakpoints. Without them a 20 us step across HOLD's fall stopped 2 of 20
+* mismatch samples at ss_cold with "timestep too small" at VREF.
+Vgrid grid 0 pwl(0 0 1000u 0 1002u 0 1004u 0 1006u 0 1008u 0 1010u 0 1012u 0 1014u 0 1016u 0
++ 1018u 0 1020u 0 1022u 0 1024u 0 1026u 0 1028u 0 1030u 0 1032u 0 1400u 0 1404u 0 1408u 0
++ 1412u 0 1416u 0 1420u 0 1424u 0 1428u 0 1432u 0 1436u 0 1440u 0 1444u 0 1448u 0 1452u 0
++ 1456u 0 1460u 0 1464u 0 1468u 0 1472u 0 1476u 0 1480u 0 1484u 0 1488u 0 1492u 0 1496u 0
++ 1500u 0 1504u 0 1508u 0 1512u 0 1516u 0 1520u 0 1524u 0 1528u 0 1532u 0 1536u 0 1540u 0
++ 1544u 0 1548u 0 1552u 0 1556u 0 1560u 0 1564u 0 1568u 0 1572u 0 1576u 0 1580u 0 1584u 0
++ 1588u 0 1592u 0 1596u 0 1600u 0 1604u 0 1608u 0 1612u 0 1616u 0 1620u 0)
 
 * channel and ADC load
 Xdut vdd 0 inp inn vref range settle out fescue_channel
@@ -33,10 +52,23 @@ Etail_drain tail_drain 0 xdut.xa.xs1_tail 0 1
 Xtail_finger tail_drain tail_gate 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
 .control
-save v(out) v(skinp) v(skinn) v(xdut.xa.xs1_tail) @n.xtail_finger.nsg13_lv_nmos[vdss]
+save v(out) v(skinp) v(skinn) v(xdut.xa.xs1_tail) @n.xtail_finger.nsg13_lv_nmos[vdss] v(xdut.hold)
 
-* keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, after 20 ms of settling
-tran 5u 60m 20m
+* keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, from 1 ms after HOLD falls
+echo "progress: transient to 42.5 ms"
+tran 20u 42.5m 2.5m
+let finish = time[length(time) - 1]
+if finish < 42.49e-3
+  echo "Error: the run stopped at $&finish s"
+  quit 1
+end
+
+* check that the shorts stay open over the record
+let hold_max = vecmax(v(xdut.hold))
+if hold_max > 0.1
+  echo "Error: HOLD is still at $&hold_max V within the record"
+  quit 1
+end
 
 * lowest tail node and tail headroom over vdsat over the record
 meas tran tail_min_v min v(xdut.xa.xs1_tail)
@@ -45,40 +77,7 @@ meas tran tail_margin_min min tail_margin
 let tail_margin_min_mv = 1e3*tail_margin_min
 echo "tail_margin_min_mv = $&tail_margin_min_mv"
 
-* project OUT on 100 Hz, 50 Hz and 150 Hz over whole periods
-linearize v(out) v(skinp) v(skinn)
-* rest level of OUT over each half of the record, two whole periods of 50 Hz each
-meas tran first_half avg v(out) from=20m to=40m
-meas tran second_half avg v(out) from=40m to=60m
-let record_drift_mv = 1e3*(second_half - first_half)
-echo "OUT rest level moved $&record_drift_mv mV between the halves of the record"
-let w = 2*pi*100
-let vin = v(skinp) - v(skinn)
-let out_sin = mean(v(out)*sin(w*time))
-let out_cos = mean(v(out)*cos(w*time))
-let in_sin = mean(vin*sin(w*time))
-let in_cos = mean(vin*cos(w*time))
-let gain = 10*log10((out_sin^2 + out_cos^2)/(in_sin^2 + in_cos^2))
-echo "gain_db = $&gain"
-
-let w50 = 2*pi*50
-let cm_sin = mean(v(out)*sin(w50*time))
-let cm_cos = mean(v(out)*cos(w50*time))
-let cm_50hz_mv = 2e3*sqrt(cm_sin^2 + cm_cos^2)
-echo "cm_50hz_mv = $&cm_50hz_mv"
-
-* common-mode rejection at this level, against the 100 Hz gain
-let cmrr_db = gain + 20*log10(0.2e3/cm_50hz_mv)
-echo "cmrr_db = $&cmrr_db"
-
-let w150 = 2*pi*150
-let h3_sin = mean(v(out)*sin(w150*time))
-let h3_cos = mean(v(out)*cos(w150*time))
-let h3_150hz_mv = 2e3*sqrt(h3_sin^2 + h3_cos^2)
-echo "h3_150hz_mv = $&h3_150hz_mv"
-
-* third harmonic referred to the input, peak to peak
-let h3_in_uvpp = 2e3*h3_150hz_mv/10^(gain/20)
-echo "h3_in_uvpp = $&h3_in_uvpp"
+* project OUT on 100 Hz, 50 Hz and 150 Hz
+.include benches/projection.inc
 .endc
 .end
