@@ -54,7 +54,8 @@ crossings:
 model: gds
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 2
 
-# Redraw the datasheet's curves in doc/plots from runs on the extracted core and the model
+# Redraw the datasheet's curves in doc/plots from runs on the extracted core and the model, and write the
+# figures of its bench tables to build/datasheet/figures.txt
 datasheet: gds
 	$(PYTHON) scripts/datasheet.py
 

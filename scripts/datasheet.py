@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Datasheet curves
+# Datasheet curves and table figures
 
 import csv
 import os
@@ -23,6 +23,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 OUT = ROOT / "build/datasheet"
 PLOTS = ROOT / "doc/plots"
 CORES = os.environ.get("RECORD_CORES", "3")
+TABLE_BENCHES = ("psrr", "input_impedance", "tail_cm_range", "swing_20db", "distortion_20db", "block_release")
+FIGURE_LINES = []
 
 
 def simulate(bench, corners):
@@ -34,6 +36,7 @@ def simulate(bench, corners):
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(result.stdout.strip().splitlines()[-1] if result.stdout.strip() else "(no output)", flush=True)
+    FIGURE_LINES.extend(line for line in result.stdout.splitlines() if line.startswith(f"{bench} "))
     if result.returncode != 0:
         print(result.stdout + result.stderr, file=sys.stderr)
         raise SystemExit(f"{bench} failed")
@@ -142,6 +145,13 @@ def main():
     axis.set_ylabel("Samples")
     axis.legend(fontsize=7)
     save(fig, "model_gain_error.png", tag.replace("extracted amplifier core", "model on the extracted core"))
+
+    # Figures of the datasheet's tables
+    for bench in TABLE_BENCHES:
+        simulate(bench, CORNERS)
+    path = OUT / "figures.txt"
+    path.write_text(f"Figures printed by signoff sim at {commit or 'unknown'}\n" + "\n".join(FIGURE_LINES) + "\n")
+    print("wrote", path.relative_to(ROOT), flush=True)
 
 
 if __name__ == "__main__":

@@ -24,10 +24,20 @@ fescue-front is one biopotential recording channel for a wearable ECG or neural-
 | INP, INN | input | electrodes, through their own impedance |
 | VREF | input | mid-rail reference from outside through a source impedance; it carries no DC current |
 | RANGE | input | CMOS level: low selects 40 dB, high selects 20 dB |
-| SETTLE | input | CMOS level: hold high for 4.8 ms (two electrode time constants of 51 kOhm with 47 nF) after power-up, an electrode fault or a change of RANGE |
+| SETTLE | input | CMOS level: hold high after power-up, an electrode fault or a change of RANGE for T >= tau_e ln(G Cin dV / (Ce x 10 mV)), 0.59 ms for 51 kOhm with 47 nF (table below) |
 | OUT | output | rests at VREF, drives a 2 pF ADC sampling load |
 
-While SETTLE is high the channel always runs with ten feedback units, whatever RANGE says. Switch RANGE only while SETTLE is high, because a change of range outside it adds nine times OUT's rest error to OUT, which then decays with the lower corner's time constant of up to minutes. doc/datasheet.md is the user guide, with every figure at each corner, the output range, supply rejection, input impedance, area and the design of the blocks.
+While SETTLE is high the channel always runs with ten feedback units, whatever RANGE says. When SETTLE falls, the block fescue_release leaves the settle switches in a weak state of about 300 MOhm, returns the range units to VREF about 10 us later and opens the switches about 0.5 ms later, so the channel is released at its unity-gain offset.
+
+SETTLE's length T follows from the electrode's time constant tau_e = Re Ce, the gain G, the input array Cin (20 pF a side) and the electrode step dV. The pulse draws charge through the electrode, and its capacitor gives that charge back after the release, so T is chosen to leave at most 10 mV of it at OUT:
+
+| Electrode | tau_e | T for a 0.3 V step, 40 dB range |
+|---|---|---|
+| 51 kOhm with 47 nF | 2.4 ms | 0.59 ms |
+| 1 MOhm with 1 nF | 1 ms | 4.1 ms |
+| 2 MOhm with 10 nF | 20 ms | 36 ms |
+
+Switch RANGE only while SETTLE is high, because a change of range outside it adds nine times OUT's rest error to OUT, which then decays with the lower corner's time constant of up to minutes. doc/datasheet.md is the user guide, with every figure at each corner, the output range, supply rejection, input impedance, area and the design of the blocks.
 
 ## Results
 
