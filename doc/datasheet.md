@@ -26,7 +26,7 @@ The channel has no synthesised logic. RANGE and SETTLE are static pins, decoded 
 | INP, INN | input | electrodes, through their own impedance |
 | VREF | input | mid-rail reference; it carries no DC current |
 | RANGE | input | CMOS level, low for 40 dB, high for 20 dB |
-| SETTLE | input | CMOS level, high for 4.8 ms or more after power-up, an electrode fault or a change of RANGE |
+| SETTLE | input | CMOS level, high after power-up, an electrode fault or a change of RANGE for the time that Lower corner and SETTLE gives (0.59 ms for 51 kOhm with 47 nF) |
 | OUT | output | rests at VREF, for a 2 pF sampling load |
 
 ## Operating conditions
@@ -121,13 +121,11 @@ The supply rejection is the differential gain over the gain from VDD to OUT, wit
 | ss_cold | 77.7 dB | 77.2 dB | 77.7 dB | 77.2 dB |
 | ff_hot | 75.7 dB | 75.6 dB | 75.7 dB | 75.6 dB |
 
-The input impedance of each input at 50 Hz is read without the electrodes, with the other input held (benches/datasheet/input_impedance.sp). INN looks into the virtual ground XN and sees nearly the whole 20 pF array. INP sees the array in series with the capacitance at XP, and the inputs therefore load the electrodes unequally, which the CMRR figures take into account through the electrode imbalance.
+The input impedance at 50 Hz is read without the electrodes (benches/datasheet/input_impedance.sp), once with both inputs driven together (common mode) and once in opposite phase (differential, the drive over half the difference of the pin currents). Driven together, each input sees its 20 pF array in series with the capacitance of its virtual ground, which follows the common mode, and both pins load the body alike. In opposite phase the pins differ, because the loop holds XN at XP: at tt INP reads 645 MOhm and INN 90 MOhm (zin_diff_inp_mohm and zin_diff_inn_mohm). The common mode, which sets the CMRR, loads both electrodes alike, so an imbalance of the electrodes alone turns it into a differential signal (the imbalance case of the CMRR figures).
 
-| Corner | INP at 50 Hz | INN at 50 Hz |
+| Corner | Common mode, both inputs together | Differential |
 |---|---|---|
-| tt | 645 MOhm (4.94 pF) | 158 MOhm (20.2 pF) |
-| ss_cold | 618 MOhm (5.15 pF) | 144 MOhm (22.2 pF) |
-| ff_hot | 672 MOhm (4.73 pF) | 175 MOhm (18.2 pF) |
+TABLE_IMPEDANCE
 
 ## Curves
 
@@ -163,13 +161,35 @@ Switch RANGE only while SETTLE is high. Outside SETTLE, a change from the 20 dB 
 
 The lower corner is set by the pseudo-resistor and the feedback capacitance. The pseudo-resistors change by a factor of about 200 over the corners (694 TOhm at ss_cold, 138 TOhm at tt and 3.2 TOhm at ff_hot in the model's block run), so the lower corner spreads from 0.001 Hz to 0.27 Hz. At ss_cold the time constant is minutes. An offset that the channel must recover from, such as an electrode step, must therefore be cleared with SETTLE.
 
-While SETTLE is high, a switch of about 2 MOhm across each pseudo-resistor ties XP to VCMP and XN to VCMN, the input arrays charge to the electrodes' present level, and the channel runs with ten feedback units whatever RANGE says. When SETTLE falls the switches open and the virtual grounds keep their charge. OUT then restarts from the input's value at that instant, so the DC level present while SETTLE was high is stored on the input arrays.
+While SETTLE is high, a switch of about 2 MOhm across each pseudo-resistor ties XP to VCMP and XN to VCMN, the input arrays charge to the electrodes' present level, and the channel runs with ten feedback units whatever RANGE says. When SETTLE falls, the release block fescue_release takes the channel to its unity-gain state in three steps:
 
-Hold SETTLE high for at least two electrode time constants, 4.8 ms for 51 kOhm with 47 nF. The pulse draws charge through the electrode, and its 47 nF gives that charge back after the virtual grounds are released. After two time constants about e^-2 of it is left. With a 300 mV electrode step and a 4.8 ms pulse, OUT stays within 10 mV of an undisturbed run of the same channel from the moment SETTLE falls, at every corner (electrode_step). The largest difference after the fall is 2.3 mV at tt, 2.1 mV at ss_cold and 2.5 mV at ff_hot (development runs of electrode_step on the extracted core). A 1 ms pulse left OUT 13.1 mV away at tt in an earlier run, before the bench compared against an undisturbed run. For an electrode with another time constant, scale the pulse to two of its time constants.
+| Time after SETTLE falls | Settle switches | Feedback units, 40 dB range | Phase margin |
+|---|---|---|---|
+| 0 | weak, about 300 MOhm | ten | loop_release_40db, pm_ten_deg |
+| about 10 us (SSN falls) | weak | one | loop_release_40db, pm_one_deg |
+| about 0.5 ms (HOLD falls) | open | one | the 40 dB range's own |
+
+In the weak state each switch's gate sits at a replica bias (fescue_pseudores, a 24-finger copy of the switch on a current of about 2 nA from IBIAS), so the switch is far weaker than in the settle state but still strong against the feedback unit. The range units then leave OUT while the virtual grounds are still tied, and the shorts open only after about eight time constants of the weak state. OUT is left at the unity-gain offset of the channel, within a fraction of a millivolt of its value while SETTLE was high (rows release_offset and release_shift, table above). A release in one step, as in earlier versions, added nine times OUT - VREF to OUT, 2.0 to 2.5 mV nominal.
+
+The virtual grounds keep their charge once the shorts open. OUT then restarts from the input's value at that instant, so the DC level present while SETTLE was high is stored on the input arrays.
+
+The pulse draws charge through the electrode, and the electrode's capacitor Ce gives that charge back after the release, with the electrode's time constant tau_e. The part of it that reaches OUT is about G Cin dV / Ce e^(-T/tau_e) for a pulse of length T after an electrode step dV, with G the gain and Cin the 20 pF of each input array. To leave at most 10 mV of it, hold SETTLE high for
+
+T >= tau_e ln(G Cin dV / (Ce x 10 mV))
+
+| Electrode | tau_e | T for a 0.3 V step, 40 dB range |
+|---|---|---|
+| 51 kOhm with 47 nF | 2.4 ms | 0.59 ms |
+| 1 MOhm with 1 nF | 1 ms | 4.1 ms |
+| 2 MOhm with 10 nF | 20 ms | 36 ms |
+
+A longer pulse costs nothing but time. The bench electrode_step holds the settled error of OUT after a 300 mV step against an undisturbed run of the same channel (table above).
 
 ### Common mode
 
-A 50 Hz common mode of 0.2 V peak at the body leaves the gain at 39.84 dB or more and the CMRR at 89.6 dB or more at every corner (tran_40db_cm200). The tail source of the input pair leaves saturation at the trough of a 50 Hz common mode of 0.28 V at tt, 0.21 V at ss_cold and 0.33 V at ff_hot peak (tail_cm_range, 12.5 mV resolution). At ss_cold the 0.2 V case therefore takes the tail to the edge of saturation, and 20 mismatch samples of it there hold the CMRR at 73.9 dB or more and the third harmonic at OUT under 6.2 uVpp input-referred.
+The virtual grounds keep whatever common mode is present when the settle switches open, and the pair's gates then swing about that level. The worst case is a release at the positive peak of the 50 Hz common mode, the phase that the benches tran_40db_cm200 and tail_cm_range use (the worst of ten phases tried at ss_cold). At that phase the tail source of the input pair stays in saturation up to a 50 Hz common mode of COMMON_TT V peak at tt, COMMON_SS V at ss_cold and COMMON_FF V at ff_hot (tail_cm_range, in steps of about 6 mV). Keep the body's 50 Hz common mode under these amplitudes at the channel's inputs, or release SETTLE away from its peak. With 0.2 V peak at ss_cold, a release at the negative peak left the tail 123 mV of margin and a release at a zero crossing 2 to 8 mV (phase search of tran_40db_cm200 on the nominal sample, development run).
+
+Beyond that amplitude the channel still amplifies, but the tail leaves saturation on every trough. With 0.2 V peak released at the positive peak, the tail's least Vds over vdsat is negative at every corner (row tail_margin_cm200, unmet), and in 20 mismatch samples at ss_cold the CMRR falls to about 57 dB and the third harmonic of the common mode reaches about 0.2 mVpp input-referred (rows cmrr_50hz_cm200_samples and h3_cm200_samples, unmet). A driven right leg, which reduces the body's common mode, is the remedy at system level.
 
 ### Source impedance
 
@@ -233,4 +253,5 @@ The model reads the noise about 0.2 dB under the transistors at every corner. A 
 - The shifter's VCMN source leaves saturation when OUT rises about 96 mV above VREF at ss_cold, so a sustained large output moves OUT's rest level (row dc_path_range, unmet, -146.6 mV at tt, -142.0 mV at ss_cold and -75.1 mV at ff_hot against at least 50 mV).
 - At ff_hot a large output swing rectifies in the XN pseudo-resistor and moves the rest level of OUT (see Output range).
 - The lower corner spans 0.001 Hz to 0.27 Hz over the corners, and without SETTLE the channel recovers from an offset in seconds at ff_hot and minutes at ss_cold.
+- The virtual grounds keep the common mode present at the release, so a 50 Hz common mode above about 0.1 V peak at ss_cold, released at its peak, takes the tail out of saturation (rows tail_margin_cm200, cmrr_50hz_cm200_samples and h3_cm200_samples, unmet; see Common mode).
 - Only the amplifier core is drawn. The area of the rest is an estimate.
