@@ -9,6 +9,11 @@ electrode_step settled error after a 300 mV electrode step and a SETTLE pulse, 4
 * time step too small when SSN falls at ss_cold.
 .options method=trap
 
+* Solve the operating point by source stepping alone, as in the runs that set the step above.
+* After gmin stepping the control drifted 7 to 30 fA, with the pseudo-resistors' inner wells
+* left away from rest.
+.options noopiter gminsteps=0
+
 * electrode and SETTLE pulse
 * The pulse must last at least tau ln(G Cin dV / (Ce 10 mV)) after the step, with Ce the
 * electrode's capacitor and Cin = 20 pF. That is 0.59 ms here, and keeps the charge that Ce gives

@@ -532,7 +532,8 @@ def channel_runs(folder, header, cells, classes):
     for group in classes:
         for parameter, (value, nominal) in group["steps"].items():
             control += [f"alter @{leaf.device}[{parameter}]={value:.9g}" for leaf in group["devices"]]
-            control += [f"ac lin 3 {CM_HZ} {CM_HZ * 1.2}", f"wrdata {group['name']}_{parameter}.txt v(out)"]
+            # Drop each run's plot once written, because 106 plots of the extracted core take 8 GB
+            control += [f"ac lin 3 {CM_HZ} {CM_HZ * 1.2}", f"wrdata {group['name']}_{parameter}.txt v(out)", "destroy all"]
             nominal_of = (lambda leaf: leaf.number(parameter)) if parameter in ("l", "w") else (lambda leaf: nominal)
             control += [f"alter @{leaf.device}[{parameter}]={nominal_of(leaf):.9g}" for leaf in group["devices"]]
     control += ["alter Vbody acmag=0"]

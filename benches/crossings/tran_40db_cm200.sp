@@ -11,6 +11,10 @@ tran_40db_cm200 transient gain at 100 Hz, 40 dB range, 0.2 V of 50 Hz common mod
 * transient operating point that follows leaves the pair off (XP 0.62 V, XN 0.40 V, TAIL at 0 V).
 .options gminsteps=1
 
+* Skip the first Newton pass, as in the runs that found the worst phase. From the Newton
+* operating point one ss_cold sample stopped with a time step too small as HOLD fell.
+.options noopiter
+
 * supply, reference and electrodes: 1 mV differential at 100 Hz on 0.2 V of 50 Hz common mode
 Vdd vdd 0 {vdd}
 Xref vdd vref reference

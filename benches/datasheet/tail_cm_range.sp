@@ -9,6 +9,10 @@ tail_cm_range 50 Hz common mode at which the tail leaves saturation, 40 dB range
 * transient operating point that follows leaves the pair off.
 .options gminsteps=1
 
+* Skip the first Newton pass, as in the runs that found the worst phase. From the Newton
+* operating point one ss_cold sample stopped with a time step too small as HOLD fell.
+.options noopiter
+
 * supply, reference and electrodes
 Vdd vdd 0 {vdd}
 Xref vdd vref reference

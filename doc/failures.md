@@ -76,7 +76,7 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 **A recovery time that could only read zero.** After the release the electrode's 47 nF gives back the charge that the SETTLE pulse drew, so the stepped run's error against its control only grew, and t_recover_us read 0 us or nothing. The row is now the settled error of OUT three electrode time constants after the settle switches open, read at the end of the record, with a 2 ms pulse (4.5, 5.1 and 4.1 mV at tt, ss_cold and ff_hot). The pulse length follows T >= tau_e ln(G Cin dV / (Ce x 10 mV)). One other case was run by the bench at tt: an electrode of 1 MOhm with 1 nF (T = 4.1 ms) read 2.9 mV with a 5 ms pulse and 56.3 mV with a 2 ms pulse.
 
-**Drift set by the time step.** The control run's drift, taken as a current into XN through one feedback unit, read up to 6.3 fA on the extracted core with steps of at most 2 us (-6.3 fA at ss_cold), against 0.05 fA on the schematic core. Gear with 2 us steps read up to 0.6 fA, and trap with 2 us steps also stopped with a time step too small when SSN fell at ss_cold in one variant of the bench. With steps of at most 1 us under trap it reads 0.36, -0.21 and 0.12 fA at tt, ss_cold and ff_hot, under the 0.5 fA of drift_current_40db, for about twice the CPU. The power-up of the channel also moved the virtual grounds by up to 0.4 V at ss_cold and charged the electrodes, whose discharge moved the control for milliseconds, so the bench's electrodes are held discharged until 0.85 ms.
+**Drift at the numerical floor of the extracted core.** The control run's drift, taken as a current drawn from XN through one feedback unit, read -1.95 fA at ss_cold on the extracted core under trap with steps of at most 2 us, against -0.04 fA on the schematic core at every corner and -0.06 to +0.07 fA on the schematic core with XP's and XN's extracted capacitances added. Trap with 2 us steps also stopped with a time step too small when SSN fell at ss_cold. Single changes of vntol (1e-6), reltol (1e-5) or chgtol (1e-18) left -1.8 to -0.9 fA at ss_cold, and abstol of 1e-15 did not finish within signoff's time limit. With steps of at most 1 us under trap it reads 0.36, -0.21 and 0.12 fA at tt, ss_cold and ff_hot, under the 0.5 fA of drift_current_40db, for about twice the CPU, but 0.5 us steps read 0.45 and 0.85 fA at ss_cold and ff_hot, so the figure is not converged in the step: the extracted core's floor is about 1 fA either way, and the row passes on it with little margin. The extraction's capacitances do not set it, and the 600 single-finger pair devices of the extraction, against 24 in the schematic, are the likely cause (not shown). Before the change, the channel's power-up also moved the virtual grounds by up to 0.4 V at ss_cold, where the operating point of those runs fell back to a transient one, and charged the electrodes, whose discharge moved the control by 61 uV input-referred over 9 ms; the bench's electrodes are now held discharged until 0.85 ms. The figures are from development runs of the control alone.
 
 **A settling row that could not fail.** out_settling read 0 us at every corner. It took the last time OUT was outside the band, which fell in the power-up before SETTLE did, clipped the negative difference to 0, and its run ended at 3 ms. The row was replaced by electrode_step, which times OUT from SETTLE falling against the control run, runs 9 ms past the pulse, and prints no figure when OUT is outside the band in the last millisecond. A 1 ms pulse had left OUT 13.1 mV from its rest level at tt, so the pulse is now two electrode time constants (4.8 ms).
 
