@@ -5,6 +5,9 @@ startup bias start-up of the channel
 * electrodes of one channel copy on supply net S
 .subckt front S INP INN VREF
 Xref S VREF reference
+* Give VREF its pin's 1 pF. Without it the release timer's switching on the slow supply ramp
+* stopped gear with a time step too small at VREF at ss_cold.
+Cref VREF 0 1p
 Bbody BODY 0 V=v(S)/2
 Vp SKINP BODY dc 0.3
 Xep SKINP INP electrode
@@ -27,6 +30,13 @@ Vsettle_f settle_src_f 0 pwl(0 0 10u {vdd} 1.01m {vdd} 1.011m 0)
 Rsettle_f settle_src_f settle_f 1k
 Xf vfast 0 inp_f inn_f vref_f range_f settle_f out_f fescue_channel
 Cf out_f 0 2p
+
+* Step the fast ramp in 0.25 us pieces with idle breakpoints, through which gear otherwise
+* stopped with a time step too small at VREF at ss_cold.
+Vgrid grid 0 pwl(0u 0 0.25u 0 0.5u 0 0.75u 0 1u 0 1.25u 0 1.5u 0 1.75u 0 2u 0 2.25u 0 2.5u 0
++ 2.75u 0 3u 0 3.25u 0 3.5u 0 3.75u 0 4u 0 4.25u 0 4.5u 0 4.75u 0 5u 0 5.25u 0 5.5u 0 5.75u 0
++ 6u 0 6.25u 0 6.5u 0 6.75u 0 7u 0 7.25u 0 7.5u 0 7.75u 0 8u 0 8.25u 0 8.5u 0 8.75u 0 9u 0
++ 9.25u 0 9.5u 0 9.75u 0 10u 0 10.25u 0 10.5u 0 10.75u 0 11u 0 11.25u 0 11.5u 0 11.75u 0 12u 0)
 
 * slow ramp of 1 ms
 Vslow vslow 0 pwl(0 0 1m {vdd})

@@ -41,6 +41,6 @@ XMHA1 B1 C2 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ long devices keep the slow c
 XMHA2 B1 C2 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ long devices keep the slow crossing's crowbar current low
 XMHB1 B2 B1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ squares the edge
 XMHB2 B2 B1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ squares the edge
-XMHO1 HOLD B2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ drives both settle switch drivers
-XMHO2 HOLD B2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives both settle switch drivers
+XMHO1 HOLD B2 VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 $ long for a slow edge, like SSN; a picosecond edge stalled gear at VREF at ff_hot
+XMHO2 HOLD B2 VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 $ long, like the PMOS
 .ends fescue_release

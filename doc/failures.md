@@ -54,6 +54,12 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 **Common mode frozen at the release.** The virtual grounds keep the common mode that is present when the switches open. Released at the positive peak of 0.2 V of 50 Hz common mode, the worst of ten phases tried at ss_cold, the tail's least Vds over vdsat reads -92.0 mV at ss_cold, -66.9 mV at tt and -37.3 mV at ff_hot (tran_40db_cm200), and in 20 samples at ss_cold the CMRR falls to 56.9 dB and the third harmonic reaches 195 uVpp input-referred. Three attempts were made at ss_cold on the nominal sample. (1) The release as built, with its 0.5 ms weak state: -92.0 mV, no better than the old abrupt release (-91.6 mV). (2) In a copy, a weak state of 36 to 51 ms over the corners (eight copies of the timing capacitor, 25.6 pF, and a weaker current stack): -76.9 mV at its worst phase, CMRR 85.1 dB, third harmonic 13.6 uVpp, at the cost of a 93 ms bench. (3) As (2) with half the replica current: -73.1 mV, 87.7 dB, 10.5 uVpp. The weak switch does not average the common mode but rectifies it: XP's mean settled 0.10 to 0.12 V under its held level while its top clamped near that level, because a weak MOS conducts far more readily in one direction at a swing of 0.15 V. A longer weak state cannot fix that, and a symmetric weak element is the change that remains, which the bias-controlled elements of the bounded lower corner provide. The rows stay listed as unmet, and the datasheet gives the common mode that the channel takes at the worst phase (0.131 V at tt, 0.106 V at ss_cold and 0.169 V at ff_hot peak, tail_cm_range).
 
+**Figures that depend on how the operating point was found.** Once the configuration went back to gmin stepping, a whole run of the sign-off read the control drift of electrode_step at 7.1 to 29.9 fA, where the runs that had set its step read under 0.4 fA after source stepping, and one ss_cold sample of tran_40db_cm200 stopped with a time step too small as HOLD fell. The pseudo-resistors' inner wells carry no current that pins them, so each way of solving the operating point leaves them at a different level, and the transient starts away from rest. electrode_step, cm_50hz and loop_20db now skip the first Newton pass and gmin stepping, and the two common-mode benches skip the first Newton pass, as in the runs that set them; the release bench keeps gmin stepping, which it needs at ss_cold.
+
+**A start-up stalled by the release timer.** With fescue_release in the channel, the start-up bench stopped with a time step too small at VREF: at ss_cold at 1.8 us of the fast supply ramp, and, with idle breakpoints there, at 0.40 ms of the slow ramp; with 1 pF at VREF, at ff_hot as HOLD fell. VREF had no capacitance but the switches', so the range decode's picosecond edges made it stiff. HOLD's driver is now long like SSN's, the bench gives VREF its pin's 1 pF and steps the fast ramp in 0.25 us pieces, and the channel starts in 1.7 us at ss_cold. A run with steps of at most 0.2 us also passed, for about four times the CPU.
+
+**A model run that ran out of memory.** The model's channel deck keeps a plot for every .ac, and with 106 sensitivity runs of the extracted core it grew to about 8 GB. Two such runs at once, the sign-off's and the datasheet's, were killed by the kernel. The deck now destroys each plot once its figure is written, and a run takes 2.6 minutes at tt.
+
 ## Benches
 
 **Probes lost in the extraction.** Once the channel simulated the extracted core, `open_loop` and `op_point` stopped, because they probed `@n.xdut.xs23.xm11` and `v(xdut.xa.xs1.tail)`, and `startup` read IBIAS at the core's XMB0. Extraction renumbers the devices and names inner nets as `xs1_tail`. The benches now read the tail as `xs1_tail`, IBIAS at the output pair of the bias block, which stays schematic, and no longer print the stage-2 transconductances.
