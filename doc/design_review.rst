@@ -426,3 +426,121 @@ a figure below comes from the whole run ``make test`` on commit 60890e7, on the 
 Ra's body capacitance (22 fF to VSS on a floating node in the extraction) is left floating there.
 Lumped, it is about 11 fF on N2 and 11 fF on NA (comment in layout/fescue_amp.py), against the
 1.35 pF of Ca. The comment on PCAS now gives its level at each corner (0.21 V at ss_cold).
+
+Findings on the repaired channel
+--------------------------------
+
+The repaired channel (main a5934c1) was read again as a design review, with extra decks on the
+extracted and the schematic core and the tests and the drawing broken on purpose in copies. Q1
+to Q10 are its findings. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 15 35 15
+
+   * - ID
+     - Finding
+     - Consequence
+     - Fix
+     - Covered by
+   * - Q1
+     - Every transient projection kept both ends of its record, so each cosine term took up
+       OUT's DC over the point count: about 2.7 uVpp of false third harmonic at 40 dB and gain
+       rows 0.024 dB low.
+     - A quarter of the H3 row spent on an artefact
+     - benches/projection.inc projects a half-open record of whole 40 ms spans with the means
+       removed and the drift taken from the means of the two halves. benches/projection.sp
+       projects a synthetic OUT of known rest level, ramp and tones. The old projection, planted
+       as tests/faults/projection_ends.patch, reads 2.52 uVpp of third-harmonic error and
+       0.028 dB of gain error there (``ngspice -b benches/projection.sp`` on a patched copy).
+     - projection_gain, projection_h3, projection_cmrr; the fault check
+   * - Q2
+     - After SETTLE fell, the electrode's 47 nF gave its charge back, so electrode_step's error
+       only grew and t_recover_us could read only 0 or no figure. The extracted control drifted
+       1.34 uV input-referred over 9 ms, about 3 fA at XN.
+     - A row that could not show its margin; numerical charge at the size of the leakage budget
+     - The row is the settled error of OUT three electrode time constants after the switches
+       open (4.5, 5.1 and 4.1 mV at tt, ss_cold and ff_hot with a 2 ms pulse, development runs).
+       SETTLE's length is given as T >= tau_e ln(G Cin dV / (Ce x 10 mV)) in the README and the
+       datasheet; a 1 MOhm with 1 nF electrode (T = 4.1 ms) read 2.9 mV with a 5 ms pulse and
+       56.3 mV with a 2 ms pulse. The drift is printed as a current into XN through one feedback
+       unit; with steps of at most 1 us it reads 0.36, -0.21 and 0.12 fA, against -1.95 fA at
+       ss_cold with 2 us steps and -0.04 fA on the schematic core. It is not converged in the
+       step (0.85 fA at ff_hot with 0.5 us steps), so the extracted core's floor is about 1 fA
+       and the row passes on it with little margin.
+     - electrode_step, drift_current_40db (at most 0.5 fA), out_drift_40db
+   * - Q3
+     - The virtual grounds keep the common mode present at the release. tail_cm_range and
+       tran_40db_cm200 released at the best phase.
+     - The common-mode rows passed at one release phase only
+     - Both benches release at the positive peak, the worst of ten phases tried at ss_cold, and
+       tran_40db_cm200 prints the tail's least Vds over vdsat over its record. The margin is
+       negative at every corner (-66.9, -92.0 and -37.3 mV at tt, ss_cold and ff_hot in a
+       development run), and at ss_cold the CMRR and third-harmonic sample rows fail. Three
+       attempts, recorded in doc/failures.md, showed that a longer weak state rectifies the
+       common mode instead of averaging it. The datasheet gives the common mode that the channel
+       takes at the worst phase.
+     - tail_margin_cm200, cmrr_50hz_cm200_samples, h3_cm200_samples (unmet, in signoff/pending);
+       tail_cm_range in the datasheet
+   * - Q4
+     - SETTLE's fall opened the settle switches and returned the nine range units to VREF at
+       once, which added nine times OUT - VREF to OUT: 2.10, 2.00 and 2.47 mV at tt, ss_cold
+       and ff_hot in the release bench on a5934c1.
+     - Every release multiplied the output offset by ten
+     - fescue_release holds each settle switch in a weak state (a replica-biased gate, 240 to
+       310 MOhm) from SETTLE's fall until HOLD falls about 0.5 ms later. The range units follow
+       SETTLE about 10 us after it falls. loop_release_40db gives the phase margin of both weak
+       states (one and ten feedback units); with SETTLE held high in that bench, the state of
+       the settle-decode fault, it reads 14.7 deg at tt. The bench ``release`` refuses a start
+       from a transient operating point (more than 10 pA in the electrodes).
+     - phase_margin_release_40db, release_hold_time, release_offset, release_shift and their
+       20-sample rows at tt
+   * - Q5
+     - input_impedance drove one input with the other held, so INN looked into a virtual
+       ground (158 MOhm).
+     - Wrong user data
+     - The bench drives both inputs together and then in opposite phase, and gives the
+       common-mode and the differential impedance at 50 Hz.
+     - doc/datasheet.md, input impedance table
+   * - Q6
+     - A pair dummy left out of the drawing passed DRC, LVS and every matching row.
+     - The dummies were unguarded
+     - layout/matching.py counts the pair's and the mirror's end units with no VSS-gated
+       neighbour within the unit spacing. tests/faults/dummy_missing.patch leaves the right-hand
+       dummy of the pair's bottom row out and fails that row.
+     - unguarded_end_units (0); the fault check of signoff/fescue_amp.toml
+   * - Q7
+     - np.unwrap dropped in the polar helper and the NaN check removed from the sweep reader
+       passed every test.
+     - Tests that could not catch a wrong phase or a garbled record
+     - tests/test_measure.py reads off the grid where the phase wraps between 170 and -170
+       degrees, and puts NaN and inf in the sweeps of value_at, gain_db_at, phase_deg_at and
+       integrated_noise. Dropping np.unwrap fails 4 tests and removing the NaN check 16.
+     - tests/test_measure.py
+   * - Q8
+     - The model's noise comparison computed the deck's noise gain from the same measured gate
+       capacitance, so an error there half-cancelled.
+     - The comparison was still partly circular
+     - The deck's output noise is referred by the deck's own .ac gain from INP
+       (fescue.model.refer_to_input). With the pair's gate capacitance set to zero in the block
+       run, noise_error_db reads 2.00 dB at tt against 0.023 dB
+       (``signoff sim signoff/fescue.toml model --corner tt`` on a patched copy).
+     - model_noise_agreement, ctot_agreement
+   * - Q9
+     - The datasheet's tables came from several commits, doc/mismatch.md from an earlier core,
+       and the output offset was given at tt only. CI took 206 CPU-minutes.
+     - Mixed provenance; a CI over its time on a smaller machine
+     - The datasheet's tables, curves and doc/mismatch.md come from one commit, from one run of
+       ``make test``, ``make datasheet`` and ``make mismatch``. The output offset is given from
+       the released state at every corner with its worst sample. cm_50hz shares one operating
+       point among its electrode cases (the imbalance applied by substitution from the lead
+       currents), loop_20db reads its loop from one ``sp`` analysis, both solve by source
+       stepping, and tran_40db_cm200 records from 1 ms after the switches open.
+     - doc/datasheet.md; CI_TIME
+   * - Q10
+     - The mirror's halves are stacks of two devices placed 8B 7A 7B 8A, a common centroid by
+       gate area only.
+     - Small at 3 uA; unguarded
+     - The core's sizes did not change, so the core was not redrawn, and the split into
+       mirrored single fingers waits for the drawing of every leaf.
+     - Open

@@ -41,7 +41,7 @@ Switch RANGE only while SETTLE is high, because a change of range outside it add
 
 ## Results
 
-The table gives each row of the specification with its worst figure over tt, ss_cold and ff_hot, from the whole run `make test` in a clean clone of commit 60890e7, with the amplifier core simulated from its extracted layout and every other block from its schematic netlist. The CMRR rows are judged on the model. doc/datasheet.md gives every figure at each corner, with the project's own rows.
+The table gives each row of the specification with its worst figure over tt, ss_cold and ff_hot, from the whole run `make test` in a clean clone of commit 38f89bc, with the amplifier core simulated from its extracted layout and every other block from its schematic netlist, and its status as signoff printed it. The CMRR rows are judged on the model. doc/datasheet.md gives every figure at each corner, with the project's own rows.
 
 | Row of the specification | Limit | Worst over the corners | Unit | Where | Status |
 |---|---|---|---|---|---|

@@ -48,7 +48,7 @@ The inputs are AC coupled, so the channel takes any electrode DC offset that kee
 
 ## Electrical characteristics
 
-The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slow transistors, worst-case passives, 1.08 V, 0 C) and ff_hot (fast transistors, best-case passives, 1.32 V, 70 C). The table's rows come from the whole run `make test` (`signoff run` of both configurations) in a clean clone of commit 60890e7. The other figures come from runs on earlier commits whose circuits, benches, layout scripts and configurations are the same as 60890e7's, except for one option of the loop_20db bench: the crossing figures from `make crossings` on 07204d3 (doc/crossings.md), the output range, supply rejection, input impedance and common-mode range from `signoff sim signoff/fescue.toml BENCH --corner tt,ss_cold,ff_hot` of the datasheet benches on 07204d3, the curves from `make datasheet` on bc1a71f, and the output offset from `make mismatch` at tt on 296d9e1. doc/mismatch.md is older than the redrawn core, because its whole run on the redrawn core was stopped to leave the machine to CI. The amplifier core is simulated from its extracted layout and every other block from its schematic netlist. A figure of the model comes from the bench `model`, which runs on the same netlists.
+The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slow transistors, worst-case passives, 1.08 V, 0 C) and ff_hot (fast transistors, best-case passives, 1.32 V, 70 C). Every figure of this datasheet comes from commit 38f89bc. The table's rows come from the whole run `make test` (`signoff run` of both configurations) in a clean clone of it. The output range, supply rejection, input impedance, common-mode range and release timing come from `make datasheet` in another clone of it, which also redrew the curves and wrote the figures to build/datasheet/figures.txt. The worst released offsets at ss_cold and ff_hot come from `signoff sim signoff/fescue.toml release --corner CORNER --samples 20` on the same circuits and benches. The crossing figures (doc/crossings.md) and doc/mismatch.md are older and were not remade on this commit, because a whole mismatch record takes over an hour of the machine. The amplifier core is simulated from its extracted layout and every other block from its schematic netlist. A figure of the model comes from the bench `model`, which runs on the same netlists.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Specification | Source |
 |---|---|---|---|---|---|---|
@@ -125,7 +125,9 @@ The input impedance at 50 Hz is read without the electrodes (benches/datasheet/i
 
 | Corner | Common mode, both inputs together | Differential |
 |---|---|---|
-TABLE_IMPEDANCE
+| tt | 322 MOhm (9.88 pF) | 316 MOhm (10.08 pF) |
+| ss_cold | 309 MOhm (10.30 pF) | 287 MOhm (11.08 pF) |
+| ff_hot | 336 MOhm (9.47 pF) | 350 MOhm (9.09 pF) |
 
 ## Curves
 
@@ -187,7 +189,7 @@ A longer pulse costs nothing but time. The bench electrode_step holds the settle
 
 ### Common mode
 
-The virtual grounds keep whatever common mode is present when the settle switches open, and the pair's gates then swing about that level. The worst case is a release at the positive peak of the 50 Hz common mode, the phase that the benches tran_40db_cm200 and tail_cm_range use (the worst of ten phases tried at ss_cold). At that phase the tail source of the input pair stays in saturation up to a 50 Hz common mode of COMMON_TT V peak at tt, COMMON_SS V at ss_cold and COMMON_FF V at ff_hot (tail_cm_range, in steps of about 6 mV). Keep the body's 50 Hz common mode under these amplitudes at the channel's inputs, or release SETTLE away from its peak. With 0.2 V peak at ss_cold, a release at the negative peak left the tail 123 mV of margin and a release at a zero crossing 2 to 8 mV (phase search of tran_40db_cm200 on the nominal sample, development run).
+The virtual grounds keep whatever common mode is present when the settle switches open, and the pair's gates then swing about that level. The worst case is a release at the positive peak of the 50 Hz common mode, the phase that the benches tran_40db_cm200 and tail_cm_range use (the worst of ten phases tried at ss_cold). At that phase the tail source of the input pair stays in saturation up to a 50 Hz common mode of 0.131 V peak at tt, 0.106 V at ss_cold and 0.169 V at ff_hot (tail_cm_range, in steps of about 6 mV). Keep the body's 50 Hz common mode under these amplitudes at the channel's inputs, or release SETTLE away from its peak. With 0.2 V peak at ss_cold, a release at the negative peak left the tail 123 mV of margin and a release at a zero crossing 2 to 8 mV (phase search of tran_40db_cm200 on the nominal sample, development run).
 
 Beyond that amplitude the channel still amplifies, but the tail leaves saturation on every trough. With 0.2 V peak released at the positive peak, the tail's least Vds over vdsat is negative at every corner (row tail_margin_cm200, unmet), and in 20 mismatch samples at ss_cold the CMRR falls to about 57 dB and the third harmonic of the common mode reaches about 0.2 mVpp input-referred (rows cmrr_50hz_cm200_samples and h3_cm200_samples, unmet). A driven right leg, which reduces the body's common mode, is the remedy at system level.
 

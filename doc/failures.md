@@ -52,6 +52,8 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 **Operating points without gmin stepping.** To save time the configuration once added `noopiter gminsteps=0`, which cut the Newton iterations of a channel operating point at ss_cold from 2037 to 390. The release bench at ss_cold then changed OUT by 2.54 mV, rising about 2 mV/ms after the switches opened, while the schematic core held it within 2 uV. Without gmin stepping the operating point failed at ss_cold, source stepping failed too, and ngspice fell back to its transient operating point, which left the electrodes' 47 nF charged (21.7 nA in the electrodes at the start). Their discharge, with the electrode's 2.4 ms time constant, moved OUT. The options were taken out again, and the change reads 0.023 mV at ss_cold. The release bench now refuses a start with more than 10 pA in the electrodes, which the same options trip.
 
+**A release sample that still stops.** With both timer edges slowed and idle breakpoints across them, the release bench ran 20 samples at tt and 20 at ff_hot, but sample 10 of 20 at ss_cold stopped with a time step too small as HOLD fell (0.59 ms, at the SETTLE node), so the datasheet's worst released offset at ss_cold is over 19 samples. The sample rows run at tt only, where every sample finished. The cause is the same stiffness at the timer's switching as in the start-up bench and is not yet removed.
+
 **Common mode frozen at the release.** The virtual grounds keep the common mode that is present when the switches open. Released at the positive peak of 0.2 V of 50 Hz common mode, the worst of ten phases tried at ss_cold, the tail's least Vds over vdsat reads -92.0 mV at ss_cold, -66.9 mV at tt and -37.3 mV at ff_hot (tran_40db_cm200), and in 20 samples at ss_cold the CMRR falls to 56.9 dB and the third harmonic reaches 195 uVpp input-referred. Three attempts were made at ss_cold on the nominal sample. (1) The release as built, with its 0.5 ms weak state: -92.0 mV, no better than the old abrupt release (-91.6 mV). (2) In a copy, a weak state of 36 to 51 ms over the corners (eight copies of the timing capacitor, 25.6 pF, and a weaker current stack): -76.9 mV at its worst phase, CMRR 85.1 dB, third harmonic 13.6 uVpp, at the cost of a 93 ms bench. (3) As (2) with half the replica current: -73.1 mV, 87.7 dB, 10.5 uVpp. The weak switch does not average the common mode but rectifies it: XP's mean settled 0.10 to 0.12 V under its held level while its top clamped near that level, because a weak MOS conducts far more readily in one direction at a swing of 0.15 V. A longer weak state cannot fix that, and a symmetric weak element is the change that remains, which the bias-controlled elements of the bounded lower corner provide. The rows stay listed as unmet, and the datasheet gives the common mode that the channel takes at the worst phase (0.131 V at tt, 0.106 V at ss_cold and 0.169 V at ff_hot peak, tail_cm_range).
 
 **Figures that depend on how the operating point was found.** Once the configuration went back to gmin stepping, a whole run of the sign-off read the control drift of electrode_step at 7.1 to 29.9 fA, where the runs that had set its step read under 0.4 fA after source stepping, and one ss_cold sample of tran_40db_cm200 stopped with a time step too small as HOLD fell. The pseudo-resistors' inner wells carry no current that pins them, so each way of solving the operating point leaves them at a different level, and the transient starts away from rest. electrode_step, cm_50hz and loop_20db now skip the first Newton pass and gmin stepping, and the two common-mode benches skip the first Newton pass, as in the runs that set them; the release bench keeps gmin stepping, which it needs at ss_cold.
