@@ -7,10 +7,13 @@ C1 SKIN MID 47n
 R2 MID PAD 1k noisy=0
 .ends electrode
 
-* Mid-rail reference through 10k
+* Mid-rail reference through 10k, with the VREF pin's 1 pF
+* Without the capacitance the range decode's fast edges made VREF stiff, and ngspice stopped
+* with a time step too small as SSN or HOLD fell.
 .subckt reference VDD REF
 B1 SRC 0 V=v(VDD)/2
 R1 SRC REF 10k noisy=0
+C1 REF 0 1p
 .ends reference
 
 * Static logic level through 1k

@@ -5,9 +5,6 @@ startup bias start-up of the channel
 * electrodes of one channel copy on supply net S
 .subckt front S INP INN VREF
 Xref S VREF reference
-* Give VREF its pin's 1 pF. Without it the release timer's switching on the slow supply ramp
-* stopped gear with a time step too small at VREF at ss_cold.
-Cref VREF 0 1p
 Bbody BODY 0 V=v(S)/2
 Vp SKINP BODY dc 0.3
 Xep SKINP INP electrode

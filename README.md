@@ -41,28 +41,28 @@ Switch RANGE only while SETTLE is high, because a change of range outside it add
 
 ## Results
 
-The table gives each row of the specification with its worst figure over tt, ss_cold and ff_hot, from the whole run `make test` in a clean clone of commit 38f89bc, with the amplifier core simulated from its extracted layout and every other block from its schematic netlist, and its status as signoff printed it. The CMRR rows are judged on the model. doc/datasheet.md gives every figure at each corner, with the project's own rows.
+The table gives each row of the specification with its worst figure over tt, ss_cold and ff_hot, from the whole run `make test` in a clean clone of commit 38f89bc, with the amplifier core simulated from its extracted layout and every other block from its schematic netlist, and its status as signoff printed it. In that run three simulations stopped with a time step too small at VREF (supply at tt, tran_20db at ff_hot, startup at tt), so three rows read 'not measured' and the run failed; the bench fixture has since given VREF its pin's 1 pF, with which those benches finish at every corner but startup at tt, listed in signoff/pending. The CMRR rows are judged on the model. doc/datasheet.md gives every figure at each corner, with the project's own rows.
 
 | Row of the specification | Limit | Worst over the corners | Unit | Where | Status |
 |---|---|---|---|---|---|
-| Gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.913 | dB | ff_hot | met |
-| Gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.989 | dB | ff_hot | met |
-| Lower -3 dB corner, 40 dB range | at most 1 | 0.27135 | Hz | ff_hot | met |
-| Upper -3 dB corner, 40 dB range | at least 5000 | 15255 | Hz | ss_cold | met |
-| Open-loop DC gain | at least 85 | 110.35 | dB | ss_cold | met |
-| Phase margin, 20 dB range, 2 pF load | at least 50 | 82.339 | deg | ff_hot | met |
-| Phase margin, 20 dB range, 2 pF load, every mismatch sample | at least 50 | 82.053 | deg | ff_hot sample 20 | met |
-| Input-referred noise, 1 Hz to 1 kHz, 40 dB range | at most 5 | 2.9479 | uVrms | ff_hot | met |
-| Input-referred noise, 1 Hz to 1 kHz, 40 dB range (stretch) | at most 3 | 2.9479 | uVrms | ff_hot | met (stretch) |
-| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples | at least 50 | 65.474 | dB | ff_hot | met |
-| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples (stretch) | at least 60 | 65.474 | dB | ff_hot | met (stretch) |
-| Supply current | at most 50 | 37.153 | uA | tt | met |
-| Transient gain at 100 Hz, 40 dB range, typical | at least 39.7, at most 40.3 | 39.897 | dB | tt | met |
-| Transient gain at 100 Hz, 20 dB range, typical | at least 19.8, at most 20.2 | 19.989 | dB | tt | met |
-| Transient gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.857 | dB | ff_hot | met |
-| Transient gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.986 | dB | ff_hot | met |
-| Bias start-up time after the supply ramp | at most 100 | 0.86309 | us | ss_cold | met |
-| Model noise against transistor .noise, 1 Hz to 1 kHz, 40 dB range | at most 1 | 0.23732 | dB | tt | met |
+| Gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.913 | dB | ff_hot | met on the schematic |
+| Gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 | 19.989 | dB | ff_hot | met on the schematic |
+| Lower -3 dB corner, 40 dB range | at most 1 | 0.27135 | Hz | ff_hot | met on the schematic |
+| Upper -3 dB corner, 40 dB range | at least 5000 | 15253 | Hz | ss_cold | met on the schematic |
+| Open-loop DC gain | at least 85 | 110.35 | dB | ss_cold | met on the schematic |
+| Phase margin, 20 dB range, 2 pF load | at least 50 | 82.337 | deg | ff_hot | met on the schematic |
+| Phase margin, 20 dB range, 2 pF load, every mismatch sample | at least 50 | 82.049 | deg | ff_hot sample 20 | met on the schematic |
+| Input-referred noise, 1 Hz to 1 kHz, 40 dB range | at most 5 | 2.948 | uVrms | ff_hot | met on the schematic |
+| Input-referred noise, 1 Hz to 1 kHz, 40 dB range (stretch) | at most 3 | 2.948 | uVrms | ff_hot | met on the schematic (stretch) |
+| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples | at least 50 | 65.397 | dB | ss_cold | met on the schematic |
+| CMRR at 50 Hz, lowest of the best 99% of 1,000 samples (stretch) | at least 60 | 65.397 | dB | ss_cold | met on the schematic (stretch) |
+| Supply current | at most 50 |  | uA |  | not measured |
+| Transient gain at 100 Hz, 40 dB range, typical | at least 39.7, at most 40.3 | 39.921 | dB | tt | met on the schematic |
+| Transient gain at 100 Hz, 20 dB range, typical | at least 19.8, at most 20.2 | 19.99 | dB | tt | met on the schematic |
+| Transient gain at 100 Hz, 40 dB range | at least 39.7, at most 40.3 | 39.913 | dB | ff_hot | met on the schematic |
+| Transient gain at 100 Hz, 20 dB range | at least 19.8, at most 20.2 |  | dB |  | not measured |
+| Bias start-up time after the supply ramp | at most 100 |  | us |  | not measured |
+| Model noise against transistor .noise, 1 Hz to 1 kHz, 40 dB range | at most 1 | 0.060978 | dB | ss_cold | met on the schematic |
 
 ## Use
 

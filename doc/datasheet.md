@@ -48,41 +48,46 @@ The inputs are AC coupled, so the channel takes any electrode DC offset that kee
 
 ## Electrical characteristics
 
-The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slow transistors, worst-case passives, 1.08 V, 0 C) and ff_hot (fast transistors, best-case passives, 1.32 V, 70 C). Every figure of this datasheet comes from commit 38f89bc. The table's rows come from the whole run `make test` (`signoff run` of both configurations) in a clean clone of it. The output range, supply rejection, input impedance, common-mode range and release timing come from `make datasheet` in another clone of it, which also redrew the curves and wrote the figures to build/datasheet/figures.txt. The worst released offsets at ss_cold and ff_hot come from `signoff sim signoff/fescue.toml release --corner CORNER --samples 20` on the same circuits and benches. The crossing figures (doc/crossings.md) and doc/mismatch.md are older and were not remade on this commit, because a whole mismatch record takes over an hour of the machine. The amplifier core is simulated from its extracted layout and every other block from its schematic netlist. A figure of the model comes from the bench `model`, which runs on the same netlists.
+The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slow transistors, worst-case passives, 1.08 V, 0 C) and ff_hot (fast transistors, best-case passives, 1.32 V, 70 C). The table's rows come from the whole run `make test` (`signoff run` of both configurations) in a clean clone of commit 38f89bc. In that run three simulations stopped with a time step too small at VREF as the release timer switched (supply at tt, tran_20db at ff_hot, startup at tt), and their cells read 'run stopped'; the verdict of that run is therefore a failure (see Limitations). The supply rejection, input impedance and common-mode range, and the curves, come from `make datasheet` in another clone of 38f89bc, which stopped at swing_20db for the same reason, so the output range tables below are from the earlier runs on 07204d3. The worst released offsets at ss_cold and ff_hot come from `signoff sim signoff/fescue.toml release --corner CORNER --samples 20` on the circuits and benches of 38f89bc (one ss_cold sample stopped, so that figure is over 19). The crossing figures (doc/crossings.md) and doc/mismatch.md are older and were not remade on this commit, because a whole mismatch record takes over an hour of the machine. The amplifier core is simulated from its extracted layout and every other block from its schematic netlist. A figure of the model comes from the bench `model`, which runs on the same netlists.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Specification | Source |
 |---|---|---|---|---|---|---|
 | Gain, 40 dB range | 100 Hz | 39.922 dB | 39.928 dB | 39.913 dB | 39.7 to 40.3 dB | ac_40db |
 | Gain, 20 dB range | 100 Hz | 19.990 dB | 19.990 dB | 19.989 dB | 19.8 to 20.2 dB | ac_20db |
-| Gain error, sigma of capacitor mismatch | 40 dB range, 100 Hz | 0.0074 dB | 0.0074 dB | 0.0074 dB | | model, 1,000 samples |
-| Gain error, sigma of capacitor mismatch | 20 dB range, 100 Hz | 0.0024 dB | 0.0024 dB | 0.0024 dB | | model, 1,000 samples |
+| Gain error, sigma of capacitor mismatch | 40 dB range, 100 Hz | 0.0074 dB | 0.0074 dB | 0.0074 dB |  | model, 1,000 samples |
+| Gain error, sigma of capacitor mismatch | 20 dB range, 100 Hz | 0.0024 dB | 0.0024 dB | 0.0024 dB |  | model, 1,000 samples |
 | Lower -3 dB corner | 40 dB range | 0.0057 Hz | 0.0010 Hz | 0.2713 Hz | at most 1 Hz | ac_40db |
-| Upper -3 dB corner | 40 dB range | 20042 Hz | 15255 Hz | 25848 Hz | at least 5 kHz | ac_40db |
+| Upper -3 dB corner | 40 dB range | 20036 Hz | 15253 Hz | 25836 Hz | at least 5 kHz | ac_40db |
 | Open-loop DC gain | channel load | 111.5 dB | 110.3 dB | 112.4 dB | at least 85 dB | open_loop |
-| Phase margin | 20 dB range, 2 pF | 83.9 deg | 83.7 deg | 82.3 deg | at least 50 deg | loop_20db |
-| Phase margin, worst of 20 mismatch samples | 20 dB range, 2 pF | 83.6 deg | 83.3 deg | 82.1 deg | at least 50 deg | loop_20db, 20 samples a corner |
-| Phase margin with SETTLE high | 40 dB range selected, 2 pF | 76.1 deg | 76.8 deg | 74.5 deg | at least 50 deg | loop_settle_40db |
+| Phase margin | 20 dB range, 2 pF | 83.8 deg | 83.7 deg | 82.3 deg | at least 50 deg | loop_20db |
+| Phase margin, worst of 20 mismatch samples | 20 dB range, 2 pF | 83.6 deg | 83.3 deg | 82.0 deg | at least 50 deg | loop_20db, 20 samples a corner |
+| Phase margin with SETTLE high | 40 dB range selected, 2 pF | 76.2 deg | 76.9 deg | 74.7 deg | at least 50 deg | loop_settle_40db |
+| Phase margin in the release, worse of one and ten feedback units | settle switches weak, 40 dB range, 2 pF | 80.3 deg | 82.4 deg | 79.8 deg | at least 50 deg | loop_release_40db |
 | Input-referred noise | 1 Hz to 1 kHz, 40 dB range | 2.72 uVrms | 2.70 uVrms | 2.95 uVrms | at most 5 uVrms (stretch 3) | noise_40db |
-| CMRR at 50 Hz, lowest of the best 99 % of 1,000 samples | 40 dB range, electrode imbalance | 65.9 dB | 65.7 dB | 65.5 dB | at least 50 dB (stretch 60) | model |
-| CMRR at 50 Hz, median of 1,000 samples | 40 dB range, electrode imbalance | 76.9 dB | 77.3 dB | 77.1 dB | | model |
+| CMRR at 50 Hz, lowest of the best 99 % of 1,000 samples | 40 dB range, electrode imbalance | 65.6 dB | 65.4 dB | 65.6 dB | at least 50 dB (stretch 60) | model |
+| CMRR at 50 Hz, median of 1,000 samples | 40 dB range, electrode imbalance | 77.0 dB | 77.3 dB | 76.7 dB |  | model |
 | CMRR at 50 Hz, worst of 20 mismatch samples | 40 dB range, electrode imbalance | 72.8 dB | 73.2 dB | 73.0 dB | at least 50 dB | cm_50hz, 20 samples a corner |
-| Ratio k of common-mode to differential gain, 3 sigma of 20 samples | 50 Hz, 40 dB range | 3.66e-04 | 3.84e-04 | 3.43e-04 | at most 3.2e-3 | cm_50hz, 20 samples a corner |
-| CMRR at 50 Hz with 0.2 V peak of common mode | 40 dB range, transient | 96.0 dB | 97.5 dB | 89.6 dB | at least 50 dB | tran_40db_cm200 |
-| CMRR at 50 Hz with 0.2 V peak of common mode, worst of 20 samples | 40 dB range, transient | | 73.9 dB | | at least 60 dB | tran_40db_cm200, 20 samples at ss_cold |
-| Third harmonic of 0.2 V peak common mode, input-referred, worst of 20 samples | 150 Hz at OUT | | 6.20 uVpp | | at most 10 uVpp | tran_40db_cm200, 20 samples at ss_cold |
-| Common mode at which the tail leaves saturation | 50 Hz, peak | 0.28 V | 0.21 V | 0.33 V | | tail_cm_range |
-| Transient gain, 40 dB range | 100 Hz, 10 mV of 50 Hz common mode | 39.897 dB | 39.902 dB | 39.857 dB | 39.7 to 40.3 dB | tran_40db |
-| Transient gain, 20 dB range | 100 Hz, 10 mV of 50 Hz common mode | 19.989 dB | 19.990 dB | 19.986 dB | 19.8 to 20.2 dB | tran_20db |
-| Transient gain with 0.2 V peak of common mode | 40 dB range | 39.896 dB | 39.902 dB | 39.843 dB | 39.7 to 40.3 dB | tran_40db_cm200 |
-| Supply current | | 37.2 uA | | | at most 50 uA at tt | supply |
-| Bias start-up after the supply ramp | 10 us and 1 ms ramps | 0.00 us | 0.86 us | 0.00 us | at most 100 us | startup |
-| OUT after a 300 mV electrode step | 4.8 ms SETTLE pulse, to within 10 mV of the control run | 0 us | 0 us | 0 us | at most 5 ms | electrode_step |
-| Drift of OUT without disturbance, input-referred | 9 ms from 1 ms after SETTLE falls | 1.34 uV | 1.15 uV | 0.64 uV | at most 10 uV | electrode_step |
+| Ratio k of common-mode to differential gain, 3 sigma of 20 samples | 50 Hz, 40 dB range | 3.67e-04 | 4.14e-04 | 3.43e-04 | at most 3.2e-3 | cm_50hz, 20 samples a corner |
+| CMRR at 50 Hz with 0.2 V peak of common mode, released at its peak | 40 dB range, transient | 82.0 dB | 73.7 dB | 88.4 dB | at least 50 dB | tran_40db_cm200 |
+| CMRR at 50 Hz with 0.2 V peak of common mode, released at its peak, worst of 20 samples | 40 dB range, transient |  | 56.9 dB |  | at least 60 dB (unmet) | tran_40db_cm200, 20 samples at ss_cold |
+| Third harmonic of 0.2 V peak common mode released at its peak, input-referred, worst of 20 samples | 150 Hz at OUT |  | 195.3 uVpp |  | at most 10 uVpp (unmet) | tran_40db_cm200, 20 samples at ss_cold |
+| Tail Vds over vdsat, least under 0.2 V peak of common mode released at its peak | 40 dB range, transient | -67.0 mV | -92.0 mV | -37.3 mV | at least 0 mV (unmet) | tran_40db_cm200 |
+| Transient gain, 40 dB range | 100 Hz, 10 mV of 50 Hz common mode | 39.921 dB | 39.928 dB | 39.913 dB | 39.7 to 40.3 dB | tran_40db |
+| Transient gain, 20 dB range | 100 Hz, 10 mV of 50 Hz common mode | 19.990 dB | 19.990 dB | run stopped | 19.8 to 20.2 dB | tran_20db |
+| Transient gain with 0.2 V peak of common mode, released at its peak | 40 dB range | 39.877 dB | 39.772 dB | 39.901 dB | 39.7 to 40.3 dB | tran_40db_cm200 |
+| Supply current |  | run stopped |  |  | at most 50 uA at tt | supply |
+| Bias start-up after the supply ramp | 10 us and 1 ms ramps | run stopped | 1.72 us | 0.00 us | at most 100 us | startup |
+| Time from SETTLE's fall to the settle switches opening |  | 508 us | 491 us | 454 us | at least 300 us | release |
+| Output offset, magnitude of OUT - VREF, released | 1 ms after the switches open, 40 dB range | 0.265 mV | 0.212 mV | 0.268 mV | at most 5 mV | release |
+| Change of OUT - VREF in the release | held to released, 40 dB range | 0.029 mV | 0.012 mV | 0.012 mV | at most 1 mV | release |
+| Output offset, magnitude of OUT - VREF, released, worst of 20 mismatch samples | 1 ms after the switches open, 40 dB range | 1.80 mV | 1.79 mV (19 samples) | 1.85 mV | at most 5 mV at tt | release, 20 samples a corner |
+| OUT after a 300 mV electrode step | 2 ms SETTLE pulse, three electrode time constants after the switches open, against the control run | 4.51 mV | 5.08 mV | 4.10 mV | at most 10 mV | electrode_step |
+| Drift of OUT without disturbance, as a current drawn from XN | 2 ms to 12 ms | 0.25 fA | -0.21 fA | -0.16 fA | -0.5 to 0.5 fA | electrode_step |
+| Drift of OUT without disturbance, input-referred | 9 ms from 1 ms after SETTLE falls | 0.06 uV | 0.07 uV | 0.01 uV | at most 10 uV | electrode_step |
 | First-stage output N1 | operating point | 0.423 V | 0.429 V | 0.431 V | at least 0.3 V | op_point |
-| Tail Vds over vdsat | operating point | 159.7 mV | 123.6 mV | 188.7 mV | at least 50 mV | op_point |
+| Tail Vds over vdsat | operating point | 158.4 mV | 122.7 mV | 186.8 mV | at least 50 mV | op_point |
 | Shifter VCMN source Vds over vdsat | OUT at VREF + 0.4 V | -146.6 mV | -142.0 mV | -75.1 mV | at least 50 mV (unmet) | op_point |
-| Output offset OUT - VREF, sigma of 20 mismatch samples | operating point | 0.70 mV (extracted), 0.95 mV (schematic) | | | | op_point, `make mismatch` at tt only |
-| Model noise against transistor .noise | 1 Hz to 1 kHz, 40 dB range | 0.237 dB | 0.185 dB | 0.229 dB | at most 1 dB | model |
+| Model noise against transistor .noise | 1 Hz to 1 kHz, 40 dB range | 0.029 dB | 0.061 dB | 0.038 dB | at most 1 dB | model |
 | Model Ctot against the channel's admittance | XN and XP | 0.39 % | 0.29 % | 0.55 % | at most 2 % | model |
 
 ### Output range
@@ -242,18 +247,19 @@ The model agrees with the transistors as follows, in the same run (transistor si
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Noise, model against transistor .noise | 2.651 / 2.725 uVrms (0.237 dB) | 2.639 / 2.696 uVrms (0.185 dB) | 2.872 / 2.948 uVrms (0.229 dB) |
+| Noise, model against transistor .noise | 2.734 / 2.725 uVrms (0.029 dB) | 2.715 / 2.696 uVrms (0.061 dB) | 2.961 / 2.948 uVrms (0.038 dB) |
 | Ctot at XN, model against the channel's admittance | 28.02 / 27.91 pF | 30.02 / 29.93 pF | 26.13 / 25.99 pF |
 | Gain at 100 Hz, 40 dB range, model against the transistors | 39.926 / 39.922 dB | 39.932 / 39.928 dB | 39.918 / 39.913 dB |
-| Sigma of k, model against 20 transistor samples | 1.89e-4 / 1.22e-4 | 1.90e-4 / 1.28e-4 | 1.94e-4 / 1.14e-4 |
-| CMRR, model's lowest of the best 95 % against the worst of 20 transistor samples | 68.3 / 72.8 dB | 68.0 / 73.2 dB | 68.0 / 73.0 dB |
+| Sigma of k, model against 20 transistor samples | 1.89e-4 / 1.17e-4 | 1.88e-4 / 1.33e-4 | 1.95e-4 / 1.05e-4 |
+| CMRR, model's lowest of the best 95 % against the worst of 20 transistor samples | 68.3 / 72.8 dB | 68.0 / 73.2 dB | 68.1 / 73.0 dB |
 
-The model reads the noise about 0.2 dB under the transistors at every corner. A run with a smaller network in the noise deck turned the difference to 0.15 dB over, which fits about 1.6 pF more effective input capacitance in closed loop than the 5.9 pF that the model measures with N1 held (an inference from two runs). The model's spread of k is about 1.5 times that of the transistor samples, because the model draws the pair's length once per drawn unit while the extracted netlist that the samples simulate draws it once per finger. The CMRR limit is judged on the model, the worse of the two. The transistor sigma is itself uncertain by about 16 % from 20 samples. The rows `model_noise_agreement` (at most 1 dB) and `ctot_agreement` (at most 2 %) hold the first two lines of this table.
+The deck's noise is now referred by the deck's own gain, and the model reads the noise within 0.07 dB of the transistors at every corner. With the pair's gate capacitance set to zero in the block run, the agreement moves to 2.00 dB at tt (`signoff sim signoff/fescue.toml model --corner tt` on a patched copy), so the comparison sees the model's Ctot. The model's spread of k is about 1.5 times that of the transistor samples, because the model draws the pair's length once per drawn unit while the extracted netlist that the samples simulate draws it once per finger. The CMRR limit is judged on the model, the worse of the two. The transistor sigma is itself uncertain by about 16 % from 20 samples. The rows `model_noise_agreement` (at most 1 dB) and `ctot_agreement` (at most 2 %) hold the first two lines of this table.
 
 ## Limitations
 
 - The shifter's VCMN source leaves saturation when OUT rises about 96 mV above VREF at ss_cold, so a sustained large output moves OUT's rest level (row dc_path_range, unmet, -146.6 mV at tt, -142.0 mV at ss_cold and -75.1 mV at ff_hot against at least 50 mV).
 - At ff_hot a large output swing rectifies in the XN pseudo-resistor and moves the rest level of OUT (see Output range).
 - The lower corner spans 0.001 Hz to 0.27 Hz over the corners, and without SETTLE the channel recovers from an offset in seconds at ff_hot and minutes at ss_cold.
+- The release timer's switching makes VREF stiff in ngspice, and at 38f89bc three sign-off simulations stopped with a time step too small. The bench fixture now gives VREF its pin's 1 pF, with which supply, tran_20db and startup finish at every corner but startup at tt, which stays listed as unmet (bias_startup).
 - The virtual grounds keep the common mode present at the release, so a 50 Hz common mode above about 0.1 V peak at ss_cold, released at its peak, takes the tail out of saturation (rows tail_margin_cm200, cmrr_50hz_cm200_samples and h3_cm200_samples, unmet; see Common mode).
 - Only the amplifier core is drawn. The area of the rest is an estimate.
