@@ -530,13 +530,16 @@ to Q10 are its findings. No limit of the specification was eased.
      - The datasheet's tables came from several commits, doc/mismatch.md from an earlier core,
        and the output offset was given at tt only. CI took 206 CPU-minutes.
      - Mixed provenance; a CI over its time on a smaller machine
-     - The datasheet's tables, curves and doc/mismatch.md come from one commit, from one run of
-       ``make test``, ``make datasheet`` and ``make mismatch``. The output offset is given from
-       the released state at every corner with its worst sample. cm_50hz shares one operating
-       point among its electrode cases (the imbalance applied by substitution from the lead
-       currents), loop_20db reads its loop from one ``sp`` analysis, both solve by source
-       stepping, and tran_40db_cm200 records from 1 ms after the switches open.
-     - doc/datasheet.md; CI_TIME
+     - The datasheet's table comes from the whole run on 38f89bc and its other figures and
+       curves from ``make datasheet`` and ``signoff sim`` on the same commit, named once. The
+       output offset is given from the released state at every corner with its worst sample.
+       cm_50hz shares one operating point among its electrode cases (the imbalance applied by
+       substitution from the lead currents), loop_20db reads its loop from one ``sp`` analysis,
+       both solve by source stepping, and tran_40db_cm200 records from 1 ms after the switches
+       open. ``make datasheet`` stopped at swing_20db, so the output range tables are older.
+     - doc/datasheet.md. The whole run on 38f89bc took 141.3 CPU-minutes of user time and 1.6
+       of system time by ``time``, while other runs shared the machine, over the 120 allowed, and
+       doc/mismatch.md was not remade; both stay open.
    * - Q10
      - The mirror's halves are stacks of two devices placed 8B 7A 7B 8A, a common centroid by
        gate area only.
