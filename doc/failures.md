@@ -58,7 +58,7 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 **Figures that depend on how the operating point was found.** Once the configuration went back to gmin stepping, a whole run of the sign-off read the control drift of electrode_step at 7.1 to 29.9 fA, where the runs that had set its step read under 0.4 fA after source stepping, and one ss_cold sample of tran_40db_cm200 stopped with a time step too small as HOLD fell. The pseudo-resistors' inner wells carry no current that pins them, so each way of solving the operating point leaves them at a different level, and the transient starts away from rest. electrode_step, cm_50hz and loop_20db now skip the first Newton pass and gmin stepping, and the two common-mode benches skip the first Newton pass, as in the runs that set them; the release bench keeps gmin stepping, which it needs at ss_cold.
 
-**A start-up stalled by the release timer.** With fescue_release in the channel, ngspice stopped with a time step too small at VREF whenever the range decode switched on a stiff VREF, which had no capacitance but the switches'. Three attempts were made. (1) Idle breakpoints across the fast supply ramp: the start-up bench at ss_cold then stopped at 0.40 ms of the slow ramp. (2) HOLD's driver made long like SSN's: the start-up bench passed at ss_cold and ff_hot, but in the whole run on 38f89bc supply at tt, tran_20db at ff_hot and startup at tt stopped. (3) The VREF pin's 1 pF in the bench fixture: supply at tt, tran_20db at ss_cold and ff_hot and startup at ss_cold and ff_hot then finish (1.72 us and 0 us), but startup at tt still stops at 0.26 ms of the 1 ms supply ramp. A run with steps of at most 0.2 us passed at ss_cold for about four times the CPU. bias_startup at tt stays listed in signoff/pending; the remaining cure is in the range decode, whose picosecond edges the timer now reaches at power-up.
+**A start-up stalled by the release timer.** With fescue_release in the channel, ngspice stopped with a time step too small at VREF whenever the range decode switched on a stiff VREF, which had no capacitance but the switches'. Three attempts were made. (1) Idle breakpoints across the fast supply ramp: the start-up bench at ss_cold then stopped at 0.40 ms of the slow ramp. (2) HOLD's driver made long like SSN's: the start-up bench passed at ss_cold and ff_hot, but in the whole run on 38f89bc supply at tt, tran_20db at ff_hot and startup at tt stopped. (3) The VREF pin's 1 pF in the bench fixture: supply at tt, tran_20db at ss_cold and ff_hot and startup at ss_cold and ff_hot then finish (1.72 us and 0 us), but startup at tt still stops at 0.26 ms of the 1 ms supply ramp. A run with steps of at most 0.2 us passed at ss_cold for about four times the CPU. In the whole run on c7124bc, with the 1 pF, the stops moved instead of vanishing: tran_20db at tt, release sample 14 at tt, electrode_step at ss_cold and startup at tt stopped at VREF, so that run failed too. The cure has to be in the circuit: the range decode's picosecond edges, which the timer now drives, must be slowed; bench-side capacitance and breakpoints only move the stall.
 
 **A model run that ran out of memory.** The model's channel deck keeps a plot for every .ac, and with 106 sensitivity runs of the extracted core it grew to about 8 GB. Two such runs at once, the sign-off's and the datasheet's, were killed by the kernel. The deck now destroys each plot once its figure is written, and a run takes 2.6 minutes at tt.
 
