@@ -260,6 +260,6 @@ The deck's noise is now referred by the deck's own gain, and the model reads the
 - The shifter's VCMN source leaves saturation when OUT rises about 96 mV above VREF at ss_cold, so a sustained large output moves OUT's rest level (row dc_path_range, unmet, -146.6 mV at tt, -142.0 mV at ss_cold and -75.1 mV at ff_hot against at least 50 mV).
 - At ff_hot a large output swing rectifies in the XN pseudo-resistor and moves the rest level of OUT (see Output range).
 - The lower corner spans 0.001 Hz to 0.27 Hz over the corners, and without SETTLE the channel recovers from an offset in seconds at ff_hot and minutes at ss_cold.
-- The release timer's switching makes VREF stiff in ngspice, and at 38f89bc three sign-off simulations stopped with a time step too small. The bench fixture now gives VREF its pin's 1 pF, with which supply, tran_20db and startup finish at every corner but startup at tt, which stays listed as unmet (bias_startup).
+- The release timer's switching makes VREF stiff in ngspice, and at 38f89bc three sign-off simulations stopped with a time step too small. The bench fixture now gives VREF its pin's 1 pF, but a whole run with it (c7124bc) stopped in other benches, so the stall stays open until the range decode's edges are slowed.
 - The virtual grounds keep the common mode present at the release, so a 50 Hz common mode above about 0.1 V peak at ss_cold, released at its peak, takes the tail out of saturation (rows tail_margin_cm200, cmrr_50hz_cm200_samples and h3_cm200_samples, unmet; see Common mode).
 - Only the amplifier core is drawn. The area of the rest is an estimate.
