@@ -11,7 +11,7 @@ Vn skinn body dc 0 ac 0
 Xep skinp leadp electrode
 Xen skinn leadn electrode
 
-* closed leads, 1m in parallel with 1p; the further electrode is applied to the lead currents afterwards
+* closed electrode paths, 1m in parallel with 1p; the further electrode is applied to the electrode path currents afterwards
 Rextrap leadp inp 1m noisy=0
 Cextrap leadp inp 1p
 Rextran leadn inn 1m noisy=0
@@ -47,14 +47,14 @@ option keepopinfo
 * the CMRR by up to 0.02 dB, so both sweeps must start from a later solve.
 op
 
-* common mode: 1 V at the body through both closed leads
+* common mode: 1 V at the body through both closed electrode paths
 ac lin 1 50 50
 set body_sweep = $curplot
 let common = v(out)
 let body_p = -i(Vp)
 let body_n = -i(Vn)
 
-* INP lead alone: 1 V in series with its electrode
+* INP electrode path alone: 1 V in series with its electrode
 alter Vbody acmag=0
 alter Vp acmag=1
 ac lin 1 50 50
@@ -71,32 +71,32 @@ foreach solve op1 op2 op3
   end
 end
 
-* INN lead alone, by superposition: the body drives both leads
+* INN electrode path alone, by superposition: the body drives both electrode paths
 let minus = {$body_sweep}.common - plus
 let minus_n = {$body_sweep}.body_n - plus_n
 
 * differential: 0.5 V on each side in opposite phase
 let differential = (plus - minus)/2
 
-* Put the further electrode of 51k in parallel with 47n into one lead at a time in place of its
-* closed lead. By the substitution theorem the change dz of the lead impedance is a source of
-* -dz times the lead current in series with that lead, so the lead's own transfer functions give
+* Put the further electrode of 51k in parallel with 47n into one electrode path at a time in place of its
+* closed electrode path. By the substitution theorem the change dz of the path impedance is a source of
+* -dz times the path current in series with that path, so the path's own transfer functions give
 * the common mode without a third sweep.
 let omega = 2*pi*real(frequency)
 let dz = 1/(1/51k + j(omega*47n)) - 1/(1/1m + j(omega*1p))
 let common_p = {$body_sweep}.common - dz*plus*{$body_sweep}.body_p/(1 + dz*plus_p)
 let common_n = {$body_sweep}.common - dz*minus*{$body_sweep}.body_n/(1 + dz*minus_n)
 
-* take the electrode lead whose imbalance leaves the larger ratio
+* take the electrode path whose imbalance leaves the larger ratio
 let ratio_balanced = {$body_sweep}.common/differential
 let ratio_p = common_p/differential
 let ratio_n = common_n/differential
 let ratio = ratio_p
 if abs(ratio_n) > abs(ratio_p)
   let ratio = ratio_n
-  echo "electrode imbalance: 51k in parallel with 47n more in the INN lead, the worse one"
+  echo "electrode imbalance: 51k in parallel with 47n more in the INN electrode path, the worse one"
 else
-  echo "electrode imbalance: 51k in parallel with 47n more in the INP lead, the worse one"
+  echo "electrode imbalance: 51k in parallel with 47n more in the INP electrode path, the worse one"
 end
 let k = real(ratio)
 let kmag = abs(ratio)

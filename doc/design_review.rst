@@ -510,7 +510,7 @@ to Q10 are its findings. No limit of the specification was eased.
        dummy of the pair's bottom row out and fails that row.
      - unguarded_end_units (0); the fault check of signoff/fescue_amp.toml
    * - Q7
-     - np.unwrap dropped in the polar helper and the NaN check removed from the sweep reader
+     - np.unwrap dropped in the polar function and the NaN check removed from the sweep reader
        passed every test.
      - Tests that could not catch a wrong phase or a garbled record
      - tests/test_measure.py reads off the grid where the phase wraps between 170 and -170
@@ -534,7 +534,7 @@ to Q10 are its findings. No limit of the specification was eased.
        curves from ``make datasheet`` and ``signoff sim`` on the same commit, named once. The
        output offset is given from the released state at every corner with its worst sample.
        cm_50hz shares one operating point among its electrode cases (the imbalance applied by
-       substitution from the lead currents), loop_20db reads its loop from one ``sp`` analysis,
+       substitution from the electrode path currents), loop_20db reads its loop from one ``sp`` analysis,
        both solve by source stepping, and tran_40db_cm200 records from 1 ms after the switches
        open. ``make datasheet`` stopped at swing_20db, so the output range tables are older.
      - doc/datasheet.md. The whole run on 38f89bc took 141.3 CPU-minutes of user time and 1.6
