@@ -28,10 +28,14 @@ XMK5 K4 IBIAS K5 VSS sg13_lv_nmos w=0.15u l=30u ng=1 $ five in series take about
 XMKE K5 HOLD VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 $ replica current only while HOLD is high; thick oxide, whose higher threshold leaks little when off
 
 * Switch driver
-XMDN GATE SETTLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum size, one small gate load
-XMDP GATE HOLD VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum size, one small gate load
-XMWN SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum size
-XMWP SETTLEB SETTLE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum size
+* Break before make: the pull-up and pull-down have thick-oxide thresholds, and SETTLEB's
+* inverter switches low, so the pass gates to WG never conduct while GATE is tied to a rail.
+* With thin-oxide drivers a HOLD or SETTLE edge briefly tied WG, the replica's weak node, to
+* VDD or VSS, and ngspice stopped with a time step too small at VREF or at the wells.
+XMDN GATE SETTLE VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ thick oxide: off before SETTLEB turns the pass on
+XMDP GATE HOLD VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 $ thick oxide: on only after HOLD has turned the pass off
+XMWN SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ strong pull-down, so the inverter switches low
+XMWP SETTLEB SETTLE VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 $ weak pull-up: SETTLEB rises only once SETTLE is well down
 XMPW GATE SETTLEB PW VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ passes WG to the gate once SETTLE falls
 XMPH PW HOLD WG VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ and only while HOLD is high, so VDD never reaches the replica's drain junction
 .ends fescue_pseudores

@@ -7,7 +7,7 @@
 XMSD C1 SETTLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ discharges the timing node while SETTLE is high
 XMSS C1 SETTLE S1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ lets the source charge the node once SETTLE falls
 XMSI S1 PBIAS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ about 15 nA from the bias mirror
-XMSC VDD C1 VDD VDD sg13_lv_pmos w=2u l=10u ng=1 $ about 0.25 pF, inverted over the whole swing
+XCSC VDD C1 cap_cmim w=13u l=13u $ about 0.25 pF; MIM, linear and leak-free; a PMOS capacitor here stopped ngspice as SSN fell
 XMSA1 A1 C1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ long devices keep the slow crossing's crowbar current low
 XMSA2 A1 C1 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ long devices keep the slow crossing's crowbar current low
 XMSB1 A2 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ squares the edge
@@ -36,7 +36,7 @@ XMHI13 H12 PBIAS H13 VDD sg13_lv_pmos w=0.5u l=10u ng=1 $ sixteen in series of t
 XMHI14 H13 PBIAS H14 VDD sg13_lv_pmos w=0.5u l=10u ng=1 $ sixteen in series of the PBIAS master's finger, about 3 nA
 XMHI15 H14 PBIAS H15 VDD sg13_lv_pmos w=0.5u l=10u ng=1 $ sixteen in series of the PBIAS master's finger, about 3 nA
 XMHI16 H15 PBIAS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 $ sixteen in series of the PBIAS master's finger, about 3 nA
-XMHC VDD C2 VDD VDD sg13_hv_pmos w=20u l=40u ng=1 $ about 3.2 pF; thick oxide, because a thin-oxide gate of this area leaks nanoamperes
+XCHC VDD C2 cap_cmim w=46u l=46u $ about 3.2 pF; MIM, since a thin-oxide gate of this area leaks nanoamperes and a MOS capacitor is not linear
 XMHA1 B1 C2 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ long devices keep the slow crossing's crowbar current low
 XMHA2 B1 C2 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ long devices keep the slow crossing's crowbar current low
 XMHB1 B2 B1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ squares the edge

@@ -58,7 +58,7 @@ Xtail_finger tail_drain tail_gate 0 0 sg13_lv_nmos w=1u l=4u ng=1
 .control
 save v(out) v(skinp) v(skinn) v(xdut.xa.xs1_tail) @n.xtail_finger.nsg13_lv_nmos[vdss] v(xdut.hold)
 
-* keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, from 1 ms after HOLD falls
+* keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, from 2.5 ms, at least 0.8 ms after HOLD falls
 echo "progress: transient to 42.5 ms"
 tran 20u 42.5m 2.5m
 let finish = time[length(time) - 1]

@@ -174,7 +174,7 @@ While SETTLE is high, a switch of about 2 MOhm across each pseudo-resistor ties 
 |---|---|---|---|
 | 0 | weak, about 300 MOhm | ten | loop_release_40db, pm_ten_deg |
 | about 10 us (SSN falls) | weak | one | loop_release_40db, pm_one_deg |
-| about 0.5 ms (HOLD falls) | open | one | the 40 dB range's own |
+| 0.37 to 0.67 ms over the corners (HOLD falls) | open | one | the 40 dB range's own |
 
 In the weak state each switch's gate sits at a replica bias (fescue_pseudores, a 24-finger copy of the switch on a current of about 2 nA from IBIAS), so the switch is far weaker than in the settle state but still strong against the feedback unit. The range units then leave OUT while the virtual grounds are still tied, and the shorts open only after about eight time constants of the weak state. OUT is left at the unity-gain offset of the channel, within a fraction of a millivolt of its value while SETTLE was high (rows release_offset and release_shift, table above). A release in one step, as in earlier versions, added nine times OUT - VREF to OUT, 2.0 to 2.5 mV nominal.
 
@@ -260,6 +260,6 @@ The deck's noise is now referred by the deck's own gain, and the model reads the
 - The shifter's VCMN source leaves saturation when OUT rises about 96 mV above VREF at ss_cold, so a sustained large output moves OUT's rest level (row dc_path_range, unmet, -146.6 mV at tt, -142.0 mV at ss_cold and -75.1 mV at ff_hot against at least 50 mV).
 - At ff_hot a large output swing rectifies in the XN pseudo-resistor and moves the rest level of OUT (see Output range).
 - The lower corner spans 0.001 Hz to 0.27 Hz over the corners, and without SETTLE the channel recovers from an offset in seconds at ff_hot and minutes at ss_cold.
-- The release timer's switching makes VREF stiff in ngspice, and at 38f89bc three sign-off simulations stopped with a time step too small. The bench fixture now gives VREF its pin's 1 pF, but a whole run with it (c7124bc) stopped in other benches, so the stall stays open until the range decode's edges are slowed.
+- ngspice stops with a time step too small at VREF in a few percent of the transient runs, as one of the release timer's edges (SSN or HOLD) passes. The range decode now has 1 um devices, the settle-switch driver breaks before it makes and the timer's capacitors are MIM, which cut the rate in the supply bench from 13 to 4 of 30 runs, but a whole run of the sign-off still stopped three runs (tran_40db at tt and ss_cold, startup at tt), so the sign-off is not green (see the design failures, Release of SETTLE, Stops at floating nodes and crowbar edges).
 - The virtual grounds keep the common mode present at the release, so a 50 Hz common mode above about 0.1 V peak at ss_cold, released at its peak, takes the tail out of saturation (rows tail_margin_cm200, cmrr_50hz_cm200_samples and h3_cm200_samples, unmet; see Common mode).
 - Only the amplifier core is drawn. The area of the rest is an estimate.
