@@ -29,9 +29,9 @@ XMKE K5 HOLD VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 $ replica current only while 
 
 * Switch driver
 * Break before make: the pull-up and pull-down have thick-oxide thresholds, and SETTLEB's
-* inverter switches low, so the pass gates to WG never conduct while GATE is tied to a rail.
-* With thin-oxide drivers a HOLD or SETTLE edge briefly tied WG, the replica's weak node, to
-* VDD or VSS, and ngspice stopped with a time step too small at VREF or at the wells.
+* inverter switches low, so the pass gates to WG do not conduct while GATE is tied to a rail.
+* With thin-oxide drivers both conducted during a SETTLE or HOLD edge and pulled WG, the
+* replica's weak node on about 2 nA, toward VSS or VDD.
 XMDN GATE SETTLE VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 $ thick oxide: off before SETTLEB turns the pass on
 XMDP GATE HOLD VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 $ thick oxide: on only after HOLD has turned the pass off
 XMWN SETTLEB SETTLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ strong pull-down, so the inverter switches low

@@ -7,7 +7,7 @@
 XMSD C1 SETTLE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ discharges the timing node while SETTLE is high
 XMSS C1 SETTLE S1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ lets the source charge the node once SETTLE falls
 XMSI S1 PBIAS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 $ about 15 nA from the bias mirror
-XCSC VDD C1 cap_cmim w=13u l=13u $ about 0.25 pF; MIM, linear and leak-free; a PMOS capacitor here stopped ngspice as SSN fell
+XCSC VDD C1 cap_cmim w=13u l=13u $ about 0.25 pF; MIM, linear and leak-free; with a PMOS capacitor here the supply bench stopped as SSN fell in 10 of 30 runs, with MIM in 1
 XMSA1 A1 C1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ long devices keep the slow crossing's crowbar current low
 XMSA2 A1 C1 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 $ long devices keep the slow crossing's crowbar current low
 XMSB1 A2 A1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ squares the edge
