@@ -20,19 +20,8 @@ Xrange range level value=0
 Vsettle settle_src 0 pwl(0 {vdd} 0.1m {vdd} 0.101m 0)
 Rsettle settle_src settle 1k
 
-* Hold the step to 1 us across SSN's fall and 2 us across HOLD's fall with idle breakpoints.
-* Without them trap stopped with a time step too small at VREF in 5 of 20 samples at ss_cold
-* and 1 of 20 at ff_hot.
-Vgrid grid 0 pwl(0.100m 0 0.101m 0 0.102m 0 0.103m 0 0.104m 0 0.105m 0 0.106m 0 0.107m 0
-+ 0.108m 0 0.109m 0 0.110m 0 0.111m 0 0.112m 0 0.113m 0 0.114m 0 0.115m 0 0.116m 0 0.117m 0
-+ 0.118m 0 0.119m 0 0.120m 0 0.121m 0 0.122m 0 0.123m 0 0.124m 0 0.125m 0 0.126m 0 0.127m 0
-+ 0.128m 0 0.129m 0 0.130m 0 0.520m 0 0.522m 0 0.524m 0 0.526m 0 0.528m 0 0.530m 0 0.532m 0
-+ 0.534m 0 0.536m 0 0.538m 0 0.540m 0 0.542m 0 0.544m 0 0.546m 0 0.548m 0 0.550m 0 0.552m 0
-+ 0.554m 0 0.556m 0 0.558m 0 0.560m 0 0.562m 0 0.564m 0 0.566m 0 0.568m 0 0.570m 0 0.572m 0
-+ 0.574m 0 0.576m 0 0.578m 0 0.580m 0 0.582m 0 0.584m 0 0.586m 0 0.588m 0 0.590m 0 0.592m 0
-+ 0.594m 0 0.596m 0 0.598m 0 0.600m 0 0.602m 0 0.604m 0 0.606m 0 0.608m 0 0.610m 0 0.612m 0
-+ 0.614m 0 0.616m 0 0.618m 0 0.620m 0 0.622m 0 0.624m 0 0.626m 0 0.628m 0 0.630m 0 0.632m 0
-+ 0.634m 0 0.636m 0 0.638m 0 0.640m 0)
+* hold the time step to 1 us across the release's first edges
+Xsteps release_steps fall=0.1m
 
 * channel and ADC load
 Xdut vdd 0 inp inn vref range settle out fescue_channel

@@ -25,6 +25,8 @@ Xff vfast inp_f inn_f vref_f front
 Xrange_f range_f level value=0
 Vsettle_f settle_src_f 0 pwl(0 0 10u {vdd} 1.01m {vdd} 1.011m 0)
 Rsettle_f settle_src_f settle_f 1k
+* hold the time step to 1 us across the release's first edges
+Xsteps_f release_steps fall=1.01m
 Xf vfast 0 inp_f inn_f vref_f range_f settle_f out_f fescue_channel
 Cf out_f 0 2p
 
@@ -41,6 +43,8 @@ Xfl vslow inp_l inn_l vref_l front
 Xrange_l range_l level value=0
 Vsettle_l settle_src_l 0 pwl(0 0 1m {vdd} 2m {vdd} 2.001m 0)
 Rsettle_l settle_src_l settle_l 1k
+* hold the time step to 1 us across the release's first edges
+Xsteps_l release_steps fall=2m
 Xl vslow 0 inp_l inn_l vref_l range_l settle_l out_l fescue_channel
 Cl out_l 0 2p
 
@@ -66,6 +70,12 @@ set supply90 = "$&supply90"
 * power-up transients
 save v(vfast) v(vslow) @n.xf.xb.xm5a.nsg13_lv_pmos[ids] @n.xf.xb.xm5b.nsg13_lv_pmos[ids] @n.xl.xb.xm5a.nsg13_lv_pmos[ids] @n.xl.xb.xm5b.nsg13_lv_pmos[ids]
 tran 1u 3m 0 2u
+* A run that stops early has no IBIAS at 3 ms, so it gives no figure.
+let finish = time[length(time) - 1]
+if finish < 2.999e-3
+  echo "Error: the run stopped at $&finish s"
+  quit 1
+end
 let ibias_f = @n.xf.xb.xm5a.nsg13_lv_pmos[ids] + @n.xf.xb.xm5b.nsg13_lv_pmos[ids]
 let ibias_l = @n.xl.xb.xm5a.nsg13_lv_pmos[ids] + @n.xl.xb.xm5b.nsg13_lv_pmos[ids]
 

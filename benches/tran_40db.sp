@@ -21,6 +21,8 @@ Xrange range level value=0
 * SETTLE is held high for the first 1 ms, as after power-up
 Vsettle settle_src 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
 Rsettle settle_src settle 1k
+* hold the time step to 1 us across the release's first edges
+Xsteps release_steps fall=1m
 
 * channel and ADC load
 Xdut vdd 0 inp inn vref range settle out fescue_channel

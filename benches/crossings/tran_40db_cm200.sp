@@ -34,16 +34,8 @@ Xrange range level value=0
 Vsettle settle_src 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
 Rsettle settle_src settle 1k
 
-* Hold the step to a few us across the SSN edge (1.000 to 1.032 ms) and the HOLD edge (1.40 to
-* 1.62 ms) with idle breakpoints. Without them a 20 us step across HOLD's fall stopped 2 of 20
-* mismatch samples at ss_cold with "timestep too small" at VREF.
-Vgrid grid 0 pwl(0 0 1000u 0 1002u 0 1004u 0 1006u 0 1008u 0 1010u 0 1012u 0 1014u 0 1016u 0
-+ 1018u 0 1020u 0 1022u 0 1024u 0 1026u 0 1028u 0 1030u 0 1032u 0 1400u 0 1404u 0 1408u 0
-+ 1412u 0 1416u 0 1420u 0 1424u 0 1428u 0 1432u 0 1436u 0 1440u 0 1444u 0 1448u 0 1452u 0
-+ 1456u 0 1460u 0 1464u 0 1468u 0 1472u 0 1476u 0 1480u 0 1484u 0 1488u 0 1492u 0 1496u 0
-+ 1500u 0 1504u 0 1508u 0 1512u 0 1516u 0 1520u 0 1524u 0 1528u 0 1532u 0 1536u 0 1540u 0
-+ 1544u 0 1548u 0 1552u 0 1556u 0 1560u 0 1564u 0 1568u 0 1572u 0 1576u 0 1580u 0 1584u 0
-+ 1588u 0 1592u 0 1596u 0 1600u 0 1604u 0 1608u 0 1612u 0 1616u 0 1620u 0)
+* hold the time step to 1 us across the release's first edges
+Xsteps release_steps fall=1m
 
 * channel and ADC load
 Xdut vdd 0 inp inn vref range settle out fescue_channel

@@ -17,6 +17,8 @@ Xen skinn inn electrode
 Xrange range level value={vdd}
 Vsettle settle_src 0 pwl(0 {vdd} 1m {vdd} 1.001m 0)
 Rsettle settle_src settle 1k
+* hold the time step to 1 us across the release's first edges
+Xsteps release_steps fall=1m
 
 * channel and ADC load
 Xdut vdd 0 inp inn vref range settle out fescue_channel
