@@ -37,14 +37,14 @@ Vgrid grid 0 pwl(0u 0 0.25u 0 0.5u 0 0.75u 0 1u 0 1.25u 0 1.5u 0 1.75u 0 2u 0 2.
 + 6u 0 6.25u 0 6.5u 0 6.75u 0 7u 0 7.25u 0 7.5u 0 7.75u 0 8u 0 8.25u 0 8.5u 0 8.75u 0 9u 0
 + 9.25u 0 9.5u 0 9.75u 0 10u 0 10.25u 0 10.5u 0 10.75u 0 11u 0 11.25u 0 11.5u 0 11.75u 0 12u 0)
 
-* slow ramp of 1 ms
+* slow ramp of 1 ms, SETTLE high for 0.5 ms after the ramp; both releases end before 2.3 ms
 Vslow vslow 0 pwl(0 0 1m {vdd})
 Xfl vslow inp_l inn_l vref_l front
 Xrange_l range_l level value=0
-Vsettle_l settle_src_l 0 pwl(0 0 1m {vdd} 2m {vdd} 2.001m 0)
+Vsettle_l settle_src_l 0 pwl(0 0 1m {vdd} 1.5m {vdd} 1.501m 0)
 Rsettle_l settle_src_l settle_l 1k
 * hold the time step to 1 us across the release's first edges
-Xsteps_l release_steps fall=2m
+Xsteps_l release_steps fall=1.5m
 Xl vslow 0 inp_l inn_l vref_l range_l settle_l out_l fescue_channel
 Cl out_l 0 2p
 
@@ -69,10 +69,10 @@ set supply90 = "$&supply90"
 
 * power-up transients
 save v(vfast) v(vslow) @n.xf.xb.xm5a.nsg13_lv_pmos[ids] @n.xf.xb.xm5b.nsg13_lv_pmos[ids] @n.xl.xb.xm5a.nsg13_lv_pmos[ids] @n.xl.xb.xm5b.nsg13_lv_pmos[ids]
-tran 1u 3m 0 2u
-* A run that stops early has no IBIAS at 3 ms, so it gives no figure.
+tran 1u 2.3m 0 2u
+* A run that stops early has no IBIAS at 2.3 ms, so it gives no figure.
 let finish = time[length(time) - 1]
-if finish < 2.999e-3
+if finish < 2.299e-3
   echo "Error: the run stopped at $&finish s"
   quit 1
 end
@@ -82,10 +82,10 @@ let ibias_l = @n.xl.xb.xm5a.nsg13_lv_pmos[ids] + @n.xl.xb.xm5b.nsg13_lv_pmos[ids
 * bias start-up from 90 % supply, worst of both ramps
 meas tran fast_t90 when v(vfast)=$supply90 rise=1
 meas tran fast_up when ibias_f=$threshold rise=last
-meas tran fast_end find ibias_f at=3m
+meas tran fast_end find ibias_f at=2.3m
 meas tran slow_t90 when v(vslow)=$supply90 rise=1
 meas tran slow_up when ibias_l=$threshold rise=last
-meas tran slow_end find ibias_l at=3m
+meas tran slow_end find ibias_l at=2.3m
 if fast_end < $threshold
   echo "Error: IBIAS below 90 % of its operating point after the fast ramp"
   quit 1

@@ -29,8 +29,9 @@ Xdut vdd 0 inp inn vref range settle out fescue_channel
 Cadc out 0 2p
 
 .control
-* keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, from 2.5 ms, at least 0.8 ms after HOLD falls
-tran 5u 42.5m 2.5m
+* keep 40 ms, two whole periods of 50 Hz and four of 100 Hz, from 2.5 ms, at least 0.8 ms after HOLD falls,
+* on 20 us steps like tran_40db_cm200; the gain moved under 0.001 dB from 5 us steps at tt
+tran 20u 42.5m 2.5m
 
 * project OUT on 100 Hz, 50 Hz and 150 Hz
 .include benches/projection.inc

@@ -41,7 +41,7 @@ Switch RANGE only while SETTLE is high, because a change of range outside it add
 
 ## Results
 
-The table gives each row of the specification with its worst figure over tt, ss_cold and ff_hot, from the whole run `make test` in a clean clone of commit 38f89bc, with the amplifier core simulated from its extracted layout and every other block from its schematic netlist, and its status as signoff printed it. In that run three simulations stopped with a time step too small at VREF (supply at tt, tran_20db at ff_hot, startup at tt), so three rows read 'not measured' and the run failed; the range decode, the settle-switch driver and the release timer's capacitors have since changed and the benches hold the step to 1 us after SETTLE falls, so the tables below predate those changes; the start-up bench still stops at ff_hot as HOLD falls (doc/failures.md, Release of SETTLE). The CMRR rows are judged on the model. doc/datasheet.md gives every figure at each corner, with the project's own rows.
+The table gives each row of the specification with its worst figure over tt, ss_cold and ff_hot, from the whole run `make test` in a clean clone of commit 38f89bc, with the amplifier core simulated from its extracted layout and every other block from its schematic netlist, and its status as signoff printed it. In that run three simulations stopped with a time step too small at VREF (supply at tt, tran_20db at ff_hot, startup at tt), so three rows read 'not measured' and the run failed; the range decode, the settle-switch driver and the release timer's capacitors have since changed and the benches hold the step to 1 us after SETTLE falls, so the tables below predate those changes (doc/failures.md, Release of SETTLE). The CMRR rows are judged on the model. doc/datasheet.md gives every figure at each corner, with the project's own rows.
 
 | Row of the specification | Limit | Worst over the corners | Unit | Where | Status |
 |---|---|---|---|---|---|

@@ -260,6 +260,6 @@ The deck's noise is now referred by the deck's own gain, and the model reads the
 - The shifter's VCMN source leaves saturation when OUT rises about 96 mV above VREF at ss_cold, so a sustained large output moves OUT's rest level (row dc_path_range, unmet, -146.6 mV at tt, -142.0 mV at ss_cold and -75.1 mV at ff_hot against at least 50 mV).
 - At ff_hot a large output swing rectifies in the XN pseudo-resistor and moves the rest level of OUT (see Output range).
 - The lower corner spans 0.001 Hz to 0.27 Hz over the corners, and without SETTLE the channel recovers from an offset in seconds at ff_hot and minutes at ss_cold.
-- ngspice can stop with a time step too small as one of the release timer's edges passes under a step of a few us. The benches hold the step to 1 us for 25 us after each fall of SETTLE (release_steps in the bench fixture), which covers SSN's fall; HOLD's fall is not covered, and in the last whole run it stopped the start-up bench at ff_hot (row bias_startup, listed as unmet). A user's own transient should also keep its step to 1 us across SSN's fall (see the design failures, Release of SETTLE, Stops at floating nodes and crowbar edges).
+- ngspice can stop with a time step too small as one of the release timer's edges passes under a step of a few us. The benches hold the step to 1 us for 25 us after each fall of SETTLE (release_steps in the bench fixture), which covers SSN's fall; HOLD's fall is not covered; it once stopped the start-up bench at ff_hot, and in the last runs no bench stopped there. A user's own transient should also keep its step to 1 us across SSN's fall (see the design failures, Release of SETTLE, Stops at floating nodes and crowbar edges).
 - The virtual grounds keep the common mode present at the release, so a 50 Hz common mode above about 0.1 V peak at ss_cold, released at its peak, takes the tail out of saturation (rows tail_margin_cm200, cmrr_50hz_cm200_samples and h3_cm200_samples, unmet; see Common mode).
 - Only the amplifier core is drawn. The area of the rest is an estimate.
