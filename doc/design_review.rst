@@ -432,7 +432,8 @@ Findings on the repaired channel
 
 The repaired channel (main a5934c1) was read again as a design review, with extra decks on the
 extracted and the schematic core and the tests and the drawing broken on purpose in copies. Q1
-to Q10 are its findings. No limit of the specification was eased.
+to Q10 are its findings; Q11 came later, from a power-up release run on caf2ad6. No limit of
+the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +489,7 @@ to Q10 are its findings. No limit of the specification was eased.
        and ff_hot in the release bench on a5934c1.
      - Every release multiplied the output offset by ten
      - fescue_release holds each settle switch in a weak state (a replica-biased gate, 240 to
-       310 MOhm) from SETTLE's fall until HOLD falls about 0.5 ms later. The range units follow
+       310 MOhm) from SETTLE's fall until HOLD falls 0.37 to 0.67 ms later. The range units follow
        SETTLE about 10 us after it falls. loop_release_40db gives the phase margin of both weak
        states (one and ten feedback units); with SETTLE held high in that bench, the state of
        the settle-decode fault, it reads 14.7 deg at tt. The bench ``release`` refuses a start
@@ -547,3 +548,9 @@ to Q10 are its findings. No limit of the specification was eased.
      - The core's sizes did not change, so the core was not redrawn, and the split into
        mirrored single fingers waits for the drawing of every leaf.
      - Open
+   * - Q11
+     - SETTLE's T was given for power-up too; with INP and INN at VSS, a release 0.59 ms
+       after the ramp left OUT at the rail.
+     - Wrong user data
+     - T after power-up is stated for a body near VREF.
+     - The datasheet, section Lower corner and SETTLE

@@ -24,10 +24,10 @@ fescue-front is one biopotential recording channel for a wearable ECG or neural-
 | INP, INN | input | electrodes, through their own impedance |
 | VREF | input | mid-rail reference from outside through a source impedance; it carries no DC current |
 | RANGE | input | CMOS level: low selects 40 dB, high selects 20 dB |
-| SETTLE | input | CMOS level: hold high after power-up, an electrode fault or a change of RANGE for T >= tau_e ln(G Cin dV / (Ce x 10 mV)), 0.59 ms for 51 kOhm with 47 nF (table below) |
+| SETTLE | input | CMOS level: hold high after an electrode fault or a change of RANGE for T >= tau_e ln(G Cin dV / (Ce x 10 mV)), 0.59 ms for 51 kOhm with 47 nF (table below), and for at least as long after power-up with the body near VREF |
 | OUT | output | rests at VREF, drives a 2 pF ADC sampling load |
 
-While SETTLE is high the channel always runs with ten feedback units, whatever RANGE says. When SETTLE falls, the block fescue_release leaves the settle switches in a weak state of about 300 MOhm, returns the range units to VREF about 10 us later and opens the switches about 0.5 ms later, so the channel is released at its unity-gain offset.
+While SETTLE is high the channel always runs with ten feedback units, whatever RANGE says. When SETTLE falls, the block fescue_release leaves the settle switches in a weak state of about 300 MOhm, returns the range units to VREF about 10 us later and opens the switches 0.37 to 0.67 ms later (the datasheet, section Lower corner and SETTLE), so the channel is released at its unity-gain offset.
 
 SETTLE's length T follows from the electrode's time constant tau_e = Re Ce, the gain G, the input array Cin (20 pF a side) and the electrode step dV. The pulse draws charge through the electrode, and its capacitor gives that charge back after the release, so T is chosen to leave at most 10 mV of it at OUT:
 

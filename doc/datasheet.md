@@ -26,7 +26,7 @@ The channel has no synthesised logic. RANGE and SETTLE are static pins, decoded 
 | INP, INN | input | electrodes, through their own impedance |
 | VREF | input | mid-rail reference; it carries no DC current |
 | RANGE | input | CMOS level, low for 40 dB, high for 20 dB |
-| SETTLE | input | CMOS level, high after power-up, an electrode fault or a change of RANGE for the time that Lower corner and SETTLE gives (0.59 ms for 51 kOhm with 47 nF) |
+| SETTLE | input | CMOS level: hold high after an electrode fault or a change of RANGE for the time T that Lower corner and SETTLE gives (0.59 ms for 51 kOhm with 47 nF), and for at least as long after power-up with the body near VREF |
 | OUT | output | rests at VREF, for a 2 pF sampling load |
 
 ## Operating conditions
@@ -38,17 +38,18 @@ The benches use the conditions of this table, unless a figure names others.
 | Supply | 1.08 V to 1.32 V |
 | Temperature | 0 C to 70 C |
 | Electrode | 1 kOhm in series with 51 kOhm in parallel with 47 nF, each side |
+| Body (common level of the electrodes) | VDD/2 |
 | Electrode DC offset | 0.3 V between INP and INN, and a step to 0.6 V in the electrode-step bench |
 | Electrode imbalance in the CMRR figures | one lead with a further 51 kOhm in parallel with 47 nF, the worse of the two leads |
 | Common mode at the body | 10 mV at 50 Hz in the transient benches, 0.2 V peak in one case at ss_cold |
 | VREF | VDD/2 through 10 kOhm |
 | Load | 2 pF at OUT |
 
-The inputs are AC coupled, so the channel takes any electrode DC offset that keeps INP and INN within the supply. The offset present while SETTLE is high is stored on the input arrays. A change of offset after SETTLE falls is amplified like a signal, so you must raise SETTLE again after an electrode step. The benches cover 0.3 V and the step from 0.3 V to 0.6 V.
+The inputs are AC coupled, so the channel takes any electrode DC offset that keeps INP and INN within the supply once it has settled. The SETTLE time after power-up holds with the body near VREF. The offset present while SETTLE is high is stored on the input arrays. A change of offset after SETTLE falls is amplified like a signal, so you must raise SETTLE again after an electrode step. The benches cover 0.3 V and the step from 0.3 V to 0.6 V.
 
 ## Electrical characteristics
 
-The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slow transistors, worst-case passives, 1.08 V, 0 C) and ff_hot (fast transistors, best-case passives, 1.32 V, 70 C). The table's rows come from the whole run `make test` (`signoff run` of both configurations) in a clean clone of commit 38f89bc. In that run three simulations stopped with a time step too small at VREF as the release timer switched (supply at tt, tran_20db at ff_hot, startup at tt), and their cells read 'run stopped'; the verdict of that run is therefore a failure (see Limitations). The supply rejection, input impedance and common-mode range, and the curves, come from `make datasheet` in another clone of 38f89bc, which stopped at swing_20db for the same reason, so the output range tables below are from the earlier runs on 07204d3. The worst released offsets at ss_cold and ff_hot come from `signoff sim signoff/fescue.toml release --corner CORNER --samples 20` on the circuits and benches of 38f89bc (one ss_cold sample stopped, so that figure is over 19). The crossing figures (doc/crossings.md) and doc/mismatch.md are older and were not remade on this commit, because a whole mismatch record takes over an hour of the machine. The amplifier core is simulated from its extracted layout and every other block from its schematic netlist. A figure of the model comes from the bench `model`, which runs on the same netlists.
+The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slow transistors, worst-case passives, 1.08 V, 0 C) and ff_hot (fast transistors, best-case passives, 1.32 V, 70 C). The table's rows come from the whole run `make test` (`signoff run` of both configurations) in a clean clone of commit 38f89bc. In that run three simulations stopped with a time step too small at VREF as the release timer switched (supply at tt, tran_20db at ff_hot, startup at tt), and their cells read 'run stopped'; the verdict of that run is therefore a failure (see Limitations). The supply rejection, input impedance and common-mode range, and the curves, come from `make datasheet` in another clone of 38f89bc, which stopped at swing_20db for the same reason, so the output range tables below are from the earlier runs on 07204d3. The worst released offsets at ss_cold and ff_hot come from `signoff sim signoff/fescue.toml release --corner CORNER --samples 20` on the circuits and benches of 38f89bc (one ss_cold sample stopped, so that figure is over 19). The time from SETTLE's fall to the settle switches opening comes from `signoff sim signoff/fescue.toml block_release --corner CORNER` on commit caf2ad6, with the release timer and the bias block from their schematic netlists. The crossing figures (doc/crossings.md) and doc/mismatch.md are older and were not remade on this commit, because a whole mismatch record takes over an hour of the machine. The amplifier core is simulated from its extracted layout and every other block from its schematic netlist. A figure of the model comes from the bench `model`, which runs on the same netlists.
 
 | Parameter | Condition | tt | ss_cold | ff_hot | Specification | Source |
 |---|---|---|---|---|---|---|
@@ -77,7 +78,7 @@ The corners are tt (typical transistors and passives, 1.2 V, 27 C), ss_cold (slo
 | Transient gain with 0.2 V peak of common mode, released at its peak | 40 dB range | 39.877 dB | 39.772 dB | 39.901 dB | 39.7 to 40.3 dB | tran_40db_cm200 |
 | Supply current |  | run stopped |  |  | at most 50 uA at tt | supply |
 | Bias start-up after the supply ramp | 10 us and 1 ms ramps | run stopped | 1.72 us | 0.00 us | at most 100 us | startup |
-| Time from SETTLE's fall to the settle switches opening |  | 508 us | 491 us | 454 us | at least 300 us | release |
+| Time from SETTLE's fall to the settle switches opening |  | 504 us | 675 us | 372 us | at least 300 us | block_release |
 | Output offset, magnitude of OUT - VREF, released | 1 ms after the switches open, 40 dB range | 0.265 mV | 0.212 mV | 0.268 mV | at most 5 mV | release |
 | Change of OUT - VREF in the release | held to released, 40 dB range | 0.029 mV | 0.012 mV | 0.012 mV | at most 1 mV | release |
 | Output offset, magnitude of OUT - VREF, released, worst of 20 mismatch samples | 1 ms after the switches open, 40 dB range | 1.80 mV | 1.79 mV (19 samples) | 1.85 mV | at most 5 mV at tt | release, 20 samples a corner |
@@ -189,6 +190,8 @@ T >= tau_e ln(G Cin dV / (Ce x 10 mV))
 | 51 kOhm with 47 nF | 2.4 ms | 0.59 ms |
 | 1 MOhm with 1 nF | 1 ms | 4.1 ms |
 | 2 MOhm with 10 nF | 20 ms | 36 ms |
+
+After power-up the input arrays must first charge through the settle switches. With the body near VREF, as in the benches, T covers this. With INP and INN at VSS, a release 0.59 ms after a 10 us supply ramp leaves OUT at the rail at tt and ss_cold, where it stays for minutes or longer (Design failures, section Release of SETTLE).
 
 A longer pulse costs nothing but time. The bench electrode_step holds the settled error of OUT after a 300 mV step against an undisturbed run of the same channel (table above).
 
