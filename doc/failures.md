@@ -62,7 +62,7 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 **Stops at floating nodes and crowbar edges.** The stops of the whole run on c7124bc were traced in copies of its decks, each rerun with the ADC load's last digit changed (2.001 to 2.009 pF), which changes nothing but ngspice's step sequence. (1) tran_20db at tt stopped as SSN fell, at 1.008 ms, in 3 of 10 such runs, although in the 20 dB range the decode's output does not move: SSN only turns on XMSP2 and so connects SEL_MID, which floats between two off PMOS, to SEL_B. The same runs with itl4=100 stopped at the same instant, so Newton failed at every step size and not for want of iterations; rshunt=1e16 stopped in 2 of 10. With the six decode devices 1 um long, or with 10 fF on SEL_MID, none of 6 stopped, and the decode now uses 1 um devices (gen_caparray.py); tran_20db, tran_40db and startup then finished at tt. (2) A whole run of the fescue configuration with that decode still stopped in release sample 14 at tt as SETTLE fell, in startup at ss_cold as HOLD rose during the slow supply ramp, and in sample 10 of tran_40db_cm200 at ss_cold as HOLD fell. All three edges are those of the settle switch's driver, whose thin-oxide pull-up and pull-down overlapped the pass gates to WG, so each edge briefly tied the replica's weak node to VDD or VSS. (3) The driver made 1 um long throughout, for slower edges, stopped 25 runs of the next whole run, most as HOLD fell (11 of tran_40db_cm200, 5 of 21 release runs at tt), because a slower edge lengthens the overlap. (4) The driver now breaks before it makes: its pull-up and pull-down are thick-oxide devices, and SETTLEB's inverter has a weak pull-up, so the pass gates conduct only while GATE is released. All 21 release runs at tt then finished, with the released shift 0.014 mV at tt against 0.017 mV before, but the next whole run still stopped four runs, three of them as SSN fell (supply at tt, startup at ss_cold, sample 15 of tran_40db_cm200 at ss_cold) and one as HOLD rose during the supply ramp (startup at tt). (5) The supply bench at tt, a 3.5 ms transient with 10 us steps, stopped in 13 of 30 runs that differed only in the ADC load's last digit, 10 of them as SSN fell. An ideal SSN edge into the decode, with the timer's own SSN unloaded, stopped none of 10; slower range-switch gates (100 ns), no VREF-side switch at all, a Schmitt trigger on the timing node (8 of 10), a strong SSN driver, gmin of 1e-12 or 1e-14 and a buffered decode input all still stopped 2 to 8 of 10. With the timer's two MOS capacitors replaced by MIM capacitors of the same value the bench stopped in 4 of 30, 1 of them as SSN fell and 3 as HOLD fell, and with the thin-oxide driver of (2) instead of (4) it stopped in 9 of 30. The timing capacitors are now MIM (0.25 pF and 3.2 pF). That moves HOLD's fall to 504, 675 and 372 us after SETTLE at tt, ss_cold and ff_hot (block_release), against 505, 490 and 452 us with the MOS capacitor, whose capacitance fell with its bias. That whole run still stopped tran_40db at tt and ss_cold, startup at tt and a tran_40db_cm200 sample, all as SSN fell. (6) In a copy of tran_40db at tt cut to 1.2 ms, 6 of 10 digit-changed runs stopped as SSN fell, after steps had grown to 2 us while the timing node neared the first inverter's threshold. The same runs with VREF fed through 1 Ohm instead of 10 kOhm still stopped, naming VREF or INP, so VREF is not stiff: the whole solution fails and VREF is the first free node that ngspice checks. vntol of 1e-6 stopped none of them, but in a run of five benches over the corners it left ss_cold without a valid operating point (OUT at 0.45 V moving to the rail) and still stopped supply at every corner, so the configuration keeps 1 mV. A step ceiling of 1 us or 0.5 us stopped none of 10, and so did idle breakpoints every 1 us for 25 us after SETTLE falls. The benches that release SETTLE now place those breakpoints through one fixture cell, release_steps (benches/fixture.inc), which replaced the ad-hoc grids of release, tran_40db_cm200 and tail_cm_range. The next whole run of the fescue configuration stopped one run, startup at ff_hot, as the slow copy's HOLD fell 372 us after SETTLE under the bench's 2 us step ceiling; bias_startup stays listed. With the slow copy's SETTLE falling 0.5 ms after its ramp instead of 1 ms, and the run ending at 2.3 ms, the start-up bench then finished at every corner (0, 1.72 and 0 us); nothing changed at HOLD's fall, so that edge is still uncovered. `.ci/run` on 80e936a then stopped no run. The start-up and supply benches printed a figure from a run that had stopped (0 us, 0 uA), which only ngspice's own message kept from counting; both now refuse a run that ends early.
 
-**A power-up release with the body at VSS.** Both pin tables gave T, the SETTLE time of an electrode's discharge (0.59 ms for 51 kOhm with 47 nF), for power-up too, and the operating conditions let INP and INN sit anywhere within the supply. A deck of the whole channel on the extracted core, 40 dB range, with the benches' electrodes, reference and pins, no signal, the supply ramped from zero in 10 us with the input arrays uncharged, SETTLE high from the start and falling 0.59 ms after the ramp, and OUT - VREF read 1 ms after HOLD falls, left OUT at the rail with INP and INN at VSS: +595.2 mV at tt and +532.4 mV at ss_cold, unchanged at the end of the run. At SETTLE's fall XP and XN were still 113 and 182 mV below VCMP and VCMN at tt, 436 and 349 mV at ss_cold. Cause: with the inputs at VSS both virtual grounds start near VSS and the input pair is off, so OUT falls and takes VCMN = OUT + Vsh down with it, and the XN settle switch, its gate at VSS, stops conducting. XN charges only once XP, through its own switch, has turned the pair on. T covers the electrode giving its charge back after a step, not the arrays charging at power-up. With the body at VDD/2 and 0.3 V between the inputs the same deck read 0.24, 0.69 and 0.27 mV at tt, ss_cold and ff_hot. With the inputs at VSS only the pseudo-resistors restore the virtual grounds; their small-signal R Cin on the 20 pF array is 46 min at tt (138 TOhm) and 3.9 h at ss_cold (694 TOhm). No run was long enough to show the recovery: a 20 s run at tt with steps of at most 10 ms stopped with a time step too small at 0.29 ms. Fix: the documents give T after power-up for a body near VREF only and list the body at VDD/2 among the operating conditions. The figures are from development runs of that deck on caf2ad6, which is not in the project, through `signoff sim` with the configuration's options: steps of at most 2 us at tt and 1 us at ss_cold with the inputs at VSS, and 1 us at tt and ff_hot and 0.5 us at ss_cold with the body at VDD/2. The ff_hot and ss_cold runs with the body at VDD/2 add the start-up bench's 0.25 us breakpoints across the ramp; at ss_cold 1 us steps stopped with a time step too small in the ramp without them and as SETTLE fell with them.
+**A power-up release with the body at VSS.** Both pin tables gave T, the SETTLE time of an electrode's discharge (0.59 ms for 51 kOhm with 47 nF), for power-up too, and the operating conditions let INP and INN sit anywhere within the supply. A deck of the whole channel on the extracted core (40 dB range, the benches' fixture, no signal, the supply ramped from zero in 10 us with the input arrays uncharged, SETTLE falling 0.59 ms after the ramp, OUT - VREF read 1 ms after HOLD falls) left OUT at the rail with INP and INN at VSS: +595.2 mV at tt and +532.4 mV at ss_cold, unchanged at the end of the run. At SETTLE's fall XP and XN were still 113 and 182 mV below VCMP and VCMN at tt, 436 and 349 mV at ss_cold. Cause: with the inputs at VSS both virtual grounds start near VSS and the input pair is off, so OUT falls and takes VCMN = OUT + Vsh down with it, and the XN settle switch, its gate at VSS, stops conducting. XN charges only once XP, through its own switch, has turned the pair on. T covers the electrode giving its charge back after a step, not the arrays charging at power-up. With the body at VDD/2 and 0.3 V between the inputs the same deck read 0.24, 0.69 and 0.27 mV at tt, ss_cold and ff_hot. With the inputs at VSS only the pseudo-resistors restore the virtual grounds; their small-signal R Cin on the 20 pF array is 46 min at tt (138 TOhm) and 3.9 h at ss_cold (694 TOhm). A 20 s run at tt, to show the recovery, stopped with a time step too small at 0.29 ms. Fix: the documents give T after power-up for a body near VREF only and list the body at VDD/2 among the operating conditions; the circuit still does not recover from a body at VSS. The figures are from development runs of that deck on caf2ad6 (not in the project) through `signoff sim`, with steps of at most 2 us (tt) and 1 us (ss_cold) with the inputs at VSS, and 1 us (tt, ff_hot) and 0.5 us (ss_cold) with the body at VDD/2, the last two with the start-up bench's 0.25 us breakpoints across the ramp; with 1 us steps the ss_cold run stopped with a time step too small.
 
 **A model run that ran out of memory.** The model's channel deck keeps a plot for every .ac, and with 106 sensitivity runs of the extracted core it grew to about 8 GB. Two such runs at once, the sign-off's and the datasheet's, were killed by the kernel. The deck now destroys each plot once its figure is written, and a run takes 2.6 minutes at tt.
 
