@@ -68,6 +68,8 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 ## Benches
 
+**A whole run over its CPU time with eight runs at once.** `.ci/run` on 4065d81, whose simulated files are those of caf2ad6 (109.1 CPU-minutes in the last record), took 171.8 user and 2.0 system CPU-minutes on an eight-core machine, where `signoff run` kept eight ngspice runs going for most of the run. Cause: the runs share the machine's memory and caches, so each takes longer on the CPU. startup at tt took 6.6 minutes inside that run (from its run folder's file times) and 3.85 CPU-minutes alone. A small deck lost only 8.5 % (eight copies of a 43 s run at once), and the model bench at tt alone took 2.89 CPU-minutes. Fix: the sign-off runs with two jobs (`JOBS` in the Makefile), as on a two-core machine; the limit is judged on that.
+
 **Probes lost in the extraction.** Once the channel simulated the extracted core, `open_loop` and `op_point` stopped, because they probed `@n.xdut.xs23.xm11` and `v(xdut.xa.xs1.tail)`, and `startup` read IBIAS at the core's XMB0. Extraction renumbers the devices and names inner nets as `xs1_tail`. The benches now read the tail as `xs1_tail`, IBIAS at the output pair of the bias block, which stays schematic, and no longer print the stage-2 transconductances.
 
 **Electrode step on the extracted core.** In the crossing runs a 300 mV electrode step recovered by a 1 ms SETTLE pulse left OUT 13.1 mV from its rest level at tt (7.2 mV on the schematic). While SETTLE is high the input capacitors recharge through the electrode's 51 kOhm and 47 nF, and after the virtual grounds are released that capacitor gives its charge back with a 2.4 ms time constant, which reaches OUT through the input array. A 10 ms pulse left 8.5 mV. The case is listed as unmet.
