@@ -18,12 +18,8 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-# Two runs at a time, as on a two-core machine. With eight at once each large transient took up
-# to 1.7 times the CPU that it takes alone (Design failures, section Benches).
-JOBS ?= 2
-
 signoff: gds
-	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
