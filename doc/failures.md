@@ -68,7 +68,7 @@ After attempt 1 the pair gave half of the noise at ff_hot, and more pair area ra
 
 ## Benches
 
-**A whole run over its CPU time.** `.ci/run` on 4065d81, whose simulated files are those of caf2ad6 (109.1 CPU-minutes in the last record), took 171.8 user and 2.0 system CPU-minutes, against at most 120, on an eight-core machine where `signoff run` kept eight ngspice runs going for most of the run. Part of it is the runs sharing the machine: startup at tt took 6.6 minutes inside that run (from its run folder's file times) and 3.85 CPU-minutes alone. With two jobs (`signoff run -j 2`, commit 713c166) the whole run took 151.2 user and 1.8 system CPU-minutes and 82 minutes of wall time, so sharing explains only 21 of the 62 CPU-minutes over the last record. The rest was not found: the model bench at tt alone took 2.89 CPU-minutes against the 2.6 minutes recorded for it. Two jobs were dropped again, because they nearly tripled the wall time for a figure still over the limit. Not fixed: the whole run stays over 120 CPU-minutes on this machine until the benches' cost is cut.
+**A whole run over its CPU time.** Three `.ci/run` in fresh clones on one eight-core machine, all with the simulated files of caf2ad6 (109.1 CPU-minutes in the last record), took 173.7 CPU-minutes on 4065d81 (30 min wall), 153.0 on 713c166 with `signoff run -j 2` (82 min wall) and 151.5 on a89c1d3 (27 min wall), against at most 120. startup at tt took 6.6 and 5.2 minutes inside the two eight-job runs (from its run folder's file times) and 3.85 CPU-minutes alone, so the same files move by 20 CPU-minutes between runs, and two jobs did not bring the run under the limit; they were dropped again, as they tripled the wall time. The cause of the rise over the last record was not found. Not fixed: the whole run stays over 120 CPU-minutes on this machine until the benches' cost is cut.
 
 **Probes lost in the extraction.** Once the channel simulated the extracted core, `open_loop` and `op_point` stopped, because they probed `@n.xdut.xs23.xm11` and `v(xdut.xa.xs1.tail)`, and `startup` read IBIAS at the core's XMB0. Extraction renumbers the devices and names inner nets as `xs1_tail`. The benches now read the tail as `xs1_tail`, IBIAS at the output pair of the bias block, which stays schematic, and no longer print the stage-2 transconductances.
 
